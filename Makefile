@@ -40,7 +40,8 @@ $(LOGIC)/pixel_logic_tb.vvp: tb/pixel_logic_tb.sv tb/reset_path_model.sv rtl/pix
 # pixel runs
 
 CONFIG = signoff/pixel.toml
-.PHONY: all sim corners mc test unit
+CORNERS = tt,ss_cold,ff_hot
+.PHONY: all sim corners mc solver crossed linearity input-cap test unit
 all: logic
 
 sim: logic
@@ -56,8 +57,41 @@ mc: logic
 	{ echo "$$ signoff sim $(CONFIG) frame --corner tt --samples 10"; \
 	  signoff sim $(CONFIG) frame --corner tt --samples 10; } 2>&1 | tee runs/mc.txt
 
+# benches of several frames, outside CI
+linearity input-cap: logic
+	@mkdir -p runs
+	{ echo "$$ signoff sim benches/long.toml $(subst -,_,$@) --corner $(CORNERS)"; \
+	  signoff sim benches/long.toml $(subst -,_,$@) --corner $(CORNERS); } 2>&1 | tee runs/$@.txt
+
+# frame solver settings against reltol 1e-5 on an acquisition slice
+solver: logic
+	@mkdir -p runs
+	{ echo "$$ signoff sim $(CONFIG) slice --corner $(CORNERS)"; \
+	  signoff sim $(CONFIG) slice --corner $(CORNERS); } 2>&1 | tee runs/solver.txt
+
+# each block's shortest bench at the crossed corners of benches/crossed.toml
+CROSSED = ss_cold_high,ff_hot_low,ss_cold_passives_fast,ff_hot_passives_slow
+CROSSED_BENCHES = startup stability sink dac droop timing core
+crossed: logic
+	@mkdir -p runs
+	{ for bench in $(CROSSED_BENCHES); do \
+	    echo "$$ signoff sim benches/crossed.toml $$bench --corner $(CROSSED)"; \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED); \
+	  done; } 2>&1 | tee runs/crossed.txt
+
 unit:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/ side by side, each report printed once all have ended;
+# the frames of the pixel leave most cores idle for most of its run
+CONFIGS = $(filter-out %.limits.toml signoff/try%,$(wildcard signoff/*.toml))
+
 test: logic unit
-	signoff run $(CONFIG) -j 8
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  { signoff run $$config -j 8 > build/$$(basename $$config .toml).log 2>&1; echo $$? > build/$$(basename $$config .toml).status; } & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "$$ signoff run $$config -j 8"; cat build/$$name.log; \
+	  [ "$$(cat build/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status

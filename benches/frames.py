@@ -1,5 +1,6 @@
 """Whole-pixel frames for the benches that compare readings: each reading is its own
-ngspice run of the pixel at the corner that signoff gives, one after the other."""
+ngspice run of the pixel at the corner that signoff gives, and the runs of one bench go
+side by side."""
 
 import argparse
 import os
@@ -19,35 +20,22 @@ DARK = 5e-6
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
 
 
-def deck(folder, schedule, signal, cdet, dark=DARK):
-    """The pixel with the detector, references and control waveforms of one frame."""
-    link = os.path.join(folder, "logic.vvp")
-    if not os.path.lexists(link):
-        os.symlink(os.path.join(ROOT, "build/logic/pixel_logic_cosim.vvp"), link)
-    cosim = open(os.path.join(ROOT, "circuits/logic_cosim.sp")).read().replace('"$ROOT/build/logic/pixel_logic_cosim.vvp"', '"./logic.vvp"')
-    offset = schedule.offset_word * 0.5 / 1024
-    gain = schedule.gain_word * 0.9 / 1024
+def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK):
+    """The pixel with the detector, references and control waveforms of one frame, started
+    from its reset state. The signal joins the dark current at signal_start."""
+    if signal_start > 0:
+        detector = f"idet vdet det pwl(0 {dark:.6e} {signal_start:.6e} {dark:.6e} {signal_start + 1e-6:.6e} {dark + signal:.6e})"
+    else:
+        detector = f"idet vdet det {dark + signal:.6e}"
+    start = reset_state(os.path.join(folder, "reset_state"), schedule.offset_word, schedule.gain_word,
+                        dark + (signal if signal_start <= 0 else 0.0), cdet)
     return "\n".join([
         f"* frame at {signal:g} A, {cdet:g} F",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}",
-        f".include {os.path.join(ROOT, 'circuits/pixel.sp')}",
-        cosim,
-        ".subckt pixel_logic_view vdd vss pulse clk count count_late ninit qin qout full",
-        "xcosim vdd vss pulse clk count count_late ninit qin qout full logic_cosim",
-        ".ends pixel_logic_view",
-        "vsup vdd 0 {vdd}",
-        "vdet vdet 0 0.9",
-        f"idet vdet det {dark + signal:.6e}",
-        "rdet vdet det 1meg",
+        *pixel_lines(logic_view(folder)),
+        detector,
         f"cdet det vdet {cdet:.6e}",
-        *(f"v{name} {name}_source 0 {level}\nr{name} {name}_source {name} 1k\nc{name} {name} 0 100p"
-          for name, level in (("vrefh", 0.9), ("vrefo", 0.5), ("vrefl", 0))),
         *deck_lines(schedule),
-        "xpix vdd 0 det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout pixel",
-        "cqout qout 0 10f",
-        f".ic v(xpix.ofs_hold)={offset:.6f} v(xpix.ofs_gate)={offset:.6f} v(xpix.gain_hold)={gain:.6f} v(xpix.gain_gate)={gain:.6f}",
+        *start,
         ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".control",
         f"tran 10n {schedule.stop:.6e} 0 2n",
@@ -58,35 +46,156 @@ def deck(folder, schedule, signal, cdet, dark=DARK):
     ]) + "\n"
 
 
+POWER_RAMP = 5e-6
+POWER_UP = 150e-6
+RESET_VIEW = [".subckt pixel_logic_view vdd vss pulse clk count count_late ninit qin qout full",
+              "rqout qout vss 1k", "rfull full vss 1k", "cpulse pulse vss 2f", "clate count_late vss 2f",
+              ".ends pixel_logic_view"]
+
+
+def reset_state(folder, offset_word, gain_word, current, cdet):
+    """Initial conditions for every node of the pixel in its reset state: count and ninit
+    low, the register clear and the holds at the loaded words. They are the last point of a
+    power-up run with the supply, the references and the detector current ramped together,
+    the holds and their gates clamped by bench sources and the register's outputs held low by
+    resistors. An operating point does not serve: with the logic in
+    d_cosim the analog and event iterations do not settle at ss_cold, and without it gmin
+    and source stepping fail there and the fallback ignores the held levels. Frame decks
+    hold every node at these levels for their operating point."""
+    os.makedirs(folder, exist_ok=True)
+    controls = [f"v{name} {name} 0 0" for name in ("count", "ninit", "clk", "edac", "cal", "phi1", "phi2", "qin")]
+    ramp = [re.sub(r"^(v\w+ \w+ 0) (\{vdd\}|[0-9.]+)$", lambda found: f"{found[1]} pwl(0 0 {POWER_RAMP:g} {found[2]})", part)
+            for line in (*pixel_lines(RESET_VIEW), *controls) for part in line.split("\n")]
+    clamps = [f"vclamp_{name.split('.')[-1]} {name} 0 {level:.6f}" for name, level in hold_levels(offset_word, gain_word).items()]
+    simulate(folder, "\n".join([
+        "* pixel powered up in its reset state",
+        *ramp,
+        f"idet vdet det pwl(0 0 {POWER_RAMP:g} {current:.6e})",
+        f"cdet det vdet {cdet:.6e}",
+        *clamps,
+        ".control",
+        f"tran 50n {POWER_UP:g} 0 50n uic",
+        "write power_up.raw all",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    names, levels = last_point(os.path.join(folder, "power_up.raw"))
+    return [f".ic v({name})={level:.6g}" for name, level in zip(names, levels) if keep_node(name)]
+
+
+def keep_node(name):
+    """Nodes that the frame deck shares with the reset-state deck: no device-internal node,
+    nothing inside the logic view, and no node that a source fixes."""
+    return "#" not in name and not name.startswith("xpix.xlogic") and not name.endswith("_source") and name not in ("vdd", "vdet")
+
+
+def last_point(path):
+    """Node names and levels at the last point of an ngspice binary raw file, which holds
+    one operating point or the run that ends in it."""
+    with open(path, "rb") as stream:
+        header = {}
+        names = []
+        while True:
+            line = stream.readline().decode("latin-1")
+            if not line:
+                raise ValueError(f"{path} ends before its binary data")
+            key, _, value = line.partition(":")
+            if key == "Variables":
+                for _ in range(int(header["No. Variables"])):
+                    names.append(stream.readline().decode("latin-1").split()[1])
+            elif key == "Binary":
+                break
+            else:
+                header[key] = value.strip()
+        count, points = len(names), int(header.get("No. Points", 0))
+        data = np.frombuffer(stream.read(), dtype=np.float64)
+    if points < 1 or data.size != count * points or "complex" in header.get("Flags", ""):
+        raise ValueError(f"{path} holds {data.size} values, not {points} real points of {count}")
+    last = data.reshape(points, count)[-1]
+    voltages = [(name[2:-1], level) for name, level in zip(names, last) if name.startswith("v(")]
+    if not voltages:
+        raise ValueError(f"{path} holds no node voltage")
+    return [name for name, _ in voltages], np.array([level for _, level in voltages])
+
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def logic_view(folder):
+    """The logic in d_cosim behind kit buffers, reading its model through a link in the run
+    folder."""
+    link = os.path.join(folder, "logic.vvp")
+    if not os.path.lexists(link):
+        os.symlink(os.path.join(ROOT, "build/logic/pixel_logic_cosim.vvp"), link)
+    cosim = open(os.path.join(ROOT, "circuits/logic_cosim.sp")).read().replace('"$ROOT/build/logic/pixel_logic_cosim.vvp"', '"./logic.vvp"')
+    return [cosim, ".subckt pixel_logic_view vdd vss pulse clk count count_late ninit qin qout full",
+            "xcosim vdd vss pulse clk count count_late ninit qin qout full logic_cosim", ".ends pixel_logic_view"]
+
+
+def pixel_lines(view):
+    """Models, blocks and the logic view, the supply, the detector's resistor and the
+    references through their source impedance. The deck adds the detector's current and
+    capacitance and the controls."""
+    return [
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
+        f".include {os.path.join(ROOT, 'circuits/pixel.sp')}",
+        *view,
+        "vsup vdd 0 {vdd}",
+        "vdet vdet 0 0.9",
+        "rdet vdet det 1meg",
+        *(f"v{name} {name}_source 0 {level}\nr{name} {name}_source {name} 1k\nc{name} {name} 0 100p"
+          for name, level in (("vrefh", 0.9), ("vrefo", 0.5), ("vrefl", 0))),
+        "xpix vdd 0 det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout pixel",
+        "cqout qout 0 10f",
+    ]
+
+
+def hold_levels(offset_word, gain_word):
+    offset = offset_word * 0.5 / 1024
+    gain = gain_word * 0.9 / 1024
+    return {"xpix.ofs_hold": offset, "xpix.ofs_gate": offset, "xpix.gain_hold": gain, "xpix.gain_gate": gain}
+
+
 def run_folder(name):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     return folder
 
 
-def simulate(folder, text):
-    """Run one deck in its folder with ngspice; any error there fails the bench."""
+def start(folder, text):
+    """Write one deck into its folder and start ngspice on it."""
     with open(os.path.join(folder, "run.sp"), "w") as stream:
         stream.write(text)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode or ERROR.search(open(os.path.join(folder, "run.log"), errors="replace").read()):
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, process):
+    """Wait for a run; any ngspice error in its log fails the bench."""
+    if process.wait() or ERROR.search(open(os.path.join(folder, "run.log"), errors="replace").read()):
         raise RuntimeError(f"ngspice failed in {folder}: see run.log")
 
 
-def reading(name, schedule, signal, cdet):
-    """Run one frame in its own folder and return its figures."""
-    folder = run_folder(name)
-    simulate(folder, deck(folder, schedule, signal, cdet))
-    time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
-    return frame_post.figures(schedule, time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
+def simulate(folder, text):
+    finish(folder, start(folder, text))
 
 
-def input_capacitance(offset_word):
-    schedule = Schedule(offset_word, GAIN_WORD)
-    large = reading("cdet_15p", schedule, 500e-9, 15e-12)["reading"]
-    small = reading("cdet_1p", schedule, 500e-9, 1e-12)["reading"]
-    return {"reading_15p": large, "reading_1p": small, "error_pct": percent_error(large, small)}
+def readings(runs):
+    """Run the frames of one bench side by side and return the figures of each by name.
+    runs maps a name to (schedule, signal, cdet, signal_start)."""
+    started = {}
+    for name, (schedule, signal, cdet, signal_start) in runs.items():
+        folder = run_folder(name)
+        started[name] = (folder, start(folder, deck(folder, schedule, signal, cdet, signal_start)))
+    found = {}
+    for name, (folder, process) in started.items():
+        finish(folder, process)
+        time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
+        found[name] = frame_post.figures(runs[name][0], time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
+        found[name]["cpu_s"] = frame_post.cpu_seconds(os.path.join(folder, "run.log"))
+    return found
 
 
 def percent_error(value, reference):
@@ -96,48 +205,60 @@ def percent_error(value, reference):
 
 
 RESIDUAL = 44e-9
-DET_BELOW_SUPPLY = 0.19
+SUM_LEVEL = 0.45
+SWEEP = (0.25, 0.50, 0.0005)
 
 
 def dark_code(folder_name="dark_sweep"):
-    """The offset code that leaves RESIDUAL of the dark current, from a DC sweep of the sink
-    with det held at the level that input_rgc gives it at tt. The detector's 1 Mohm to vdet
-    takes its share of the dark current at that level too."""
+    """The offset code that leaves RESIDUAL of the dark current in M5, from a DC sweep of the
+    sink level with the real input block holding det at this corner. The hold node is tied
+    to the level at which M1 holds sum."""
     folder = run_folder(folder_name)
     simulate(folder, "\n".join([
         "* dark sink sweep",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         "vsup vdd 0 {vdd}",
-        "xbias vdd 0 vbp vbn ptat_bias",
-        f"vdet det 0 {{vdd-{DET_BELOW_SUPPLY}}}",
-        "vofs ofs_gate 0 0.3",
+        "xbias vdd 0 vbp vbn vbl ptat_bias",
+        "vdet vdet 0 0.9",
+        f"idet vdet det {DARK:.6e}",
+        "rdet vdet det 1meg",
+        "xinput vdd 0 det hold vbp vbn vbl input_rgc",
+        f"vhold hold 0 {SUM_LEVEL}",
+        f"vofs ofs_gate 0 {SWEEP[0]}",
         "xsink vdd 0 det ofs_gate vbp vbn dark_sink",
         ".control",
-        "dc vofs 0.30 0.45 0.0005",
-        "wrdata sweep.txt -i(vdet)",
+        f"dc vofs {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+        "wrdata sweep.txt i(vhold)",
         ".endc",
         ".end",
     ]) + "\n")
-    level, current = frame_post.read_columns(os.path.join(folder, "sweep.txt"), 1)
-    resistor = (float(os.environ["SIGNOFF_VDD"]) - DET_BELOW_SUPPLY - 0.9) / 1e6
-    return code_for(level, current[0], DARK - resistor - RESIDUAL)
+    level, (through_m5,) = frame_post.read_columns(os.path.join(folder, "sweep.txt"), 1)
+    return code_for(level, -through_m5, -RESIDUAL)
 
 
 def code_for(level, current, wanted):
-    """The offset code whose level gives the wanted sink current, on a rising sweep."""
+    """The offset code whose level gives the wanted current, on a rising sweep."""
     if not (current[0] < wanted < current[-1]) or (current.size > 1 and (current[1:] < current[:-1]).any()):
         raise ValueError(f"the sweep from {current[0]:.3e} to {current[-1]:.3e} A does not rise through {wanted:.3e} A")
     return int(round(float(np.interp(wanted, current, level)) * 1024 / 0.5))
 
 
-def linearity(offset_word, acquisition=96e-6):
-    offset_word = offset_word if offset_word is not None else dark_code()
-    schedule = Schedule(offset_word, GAIN_WORD, acquisition)
-    dark = reading("dark", schedule, 0.0, 15e-12)["reading"]
-    low = reading("signal_100n", schedule, 100e-9, 15e-12)["reading"]
-    high = reading("signal_1u", schedule, 1e-6, 15e-12)["reading"]
-    return {"offset_word": offset_word, **linearity_figures(dark, low, high, acquisition)}
+def frame(offset_word):
+    """One frame at 1.00 uA over the dark current, words loaded serially, count read out. The
+    offset word is the dark code at the corner, which at tt is the nominal word."""
+    found = readings({"frame": (Schedule(offset_word, GAIN_WORD), 1e-6, 15e-12, 0.0)})["frame"]
+    return {"offset_word": offset_word, **found, "cpu_s_per_pulse": found["cpu_s"] / max(found["pulses"], 1)}
+
+
+def input_capacitance(offset_word):
+    """Two consecutive frames at 500 nA, with 15 pF and with 1 pF: a first acquisition, the
+    communication in which det stores its charge, and the measured acquisition."""
+    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=12e-6)
+    found = readings({"cdet_15p": (schedule, 500e-9, 15e-12, 0.0), "cdet_1p": (schedule, 500e-9, 1e-12, 0.0)})
+    large, small = found["cdet_15p"]["reading"], found["cdet_1p"]["reading"]
+    return {"offset_word": offset_word, "reading_15p": large, "reading_1p": small,
+            "error_pct": percent_error(large, small)}
 
 
 def linearity_figures(dark, low, high, acquisition):
@@ -153,12 +274,47 @@ def linearity_figures(dark, low, high, acquisition):
     }
 
 
+DARK_CONFIRM = (8, 64)
+SIGNAL_LEAD = 10e-6
+PHASES = ("offset", "gain")
+
+
+def linearity(offset_word, acquisition=96e-6):
+    """Dark, 100 nA and 1.00 uA readings in each refresh phase: the measured acquisition
+    follows the refresh of one hold and comes one frame after the refresh of the other. The
+    first acquisition sees the signal only over its last SIGNAL_LEAD, so that det has settled
+    at the signal before the measured frame."""
+    offset_word = offset_word if offset_word is not None else dark_code()
+    runs = {}
+    for phase in PHASES:
+        schedule = Schedule(offset_word, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
+        lead = schedule.first_count[1] - SIGNAL_LEAD
+        for name, signal in (("dark", 0.0), ("signal_100n", 100e-9), ("signal_1u", 1e-6)):
+            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, lead)
+    return {"offset_word": offset_word, **phase_figures(readings(runs), acquisition)}
+
+
+def phase_figures(found, acquisition):
+    """Linearity in each refresh phase from its own dark frame, and the worse of the two."""
+    figures = {}
+    for phase in PHASES:
+        dark = found[f"{phase}_dark"]["reading"]
+        if not DARK_CONFIRM[0] <= dark <= DARK_CONFIRM[1]:
+            raise ValueError(f"the dark frame after the {phase} refresh reads {dark}, outside {DARK_CONFIRM}")
+        each = linearity_figures(dark, found[f"{phase}_signal_100n"]["reading"], found[f"{phase}_signal_1u"]["reading"], acquisition)
+        figures.update({f"{phase}_{name}": value for name, value in each.items()})
+    figures["error_pct"] = max(figures[f"{phase}_error_pct"] for phase in PHASES)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("input_cap", "linearity", "linearity_20k"))
-    parser.add_argument("--offset-word", type=int, help="default for linearity: from the sink sweep")
+    parser.add_argument("bench", choices=("frame", "input_cap", "linearity", "linearity_20k"))
+    parser.add_argument("--offset-word", type=int, help="default: the dark code from the sink sweep")
     args = parser.parse_args()
-    if args.bench == "input_cap":
+    if args.bench == "frame":
+        found = frame(args.offset_word if args.offset_word is not None else dark_code())
+    elif args.bench == "input_cap":
         found = input_capacitance(args.offset_word if args.offset_word is not None else dark_code())
     else:
         found = linearity(args.offset_word, 96e-6 if args.bench == "linearity" else 46e-6)

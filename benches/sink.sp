@@ -1,4 +1,6 @@
 dark-current sink at offset codes 0 and 1023, loaded through the converter
+.include ../circuits/ptat_bias.sp
+.include ../circuits/input_rgc.sp
 .include ../circuits/trim_dac.sp
 .include ../circuits/dac_caps.sp
 .include ../circuits/dark_sink.sp
@@ -39,8 +41,19 @@ rcount count_source count 100
 xdac vdd 0 vrefh vrefo vrefl q0 edac cal count phi1 phi2 cs ofs_hold gain_hold ofs_gate gain_gate trim_dac
 xcaps cs ofs_hold gain_hold 0 dac_caps
 
-* loads: the sink with det held at its working level, the comparator input device on gain_gate
-vdet det 0 {vdd-0.28}
+* working det level
+* a copy of the input block sets it. in the trimmed dark state the detector, its 1 mohm and the sink
+* leave m5 the 44 nA (32 counts) of the dark reading, so the copy is fed that current alone
+xdet_bias vdd 0 det_vbp det_vbn det_vbl ptat_bias
+vdetector detector 0 0.9
+iresidual detector det_level 44n
+xdet_input vdd 0 det_level det_hold det_vbp det_vbn det_vbl input_rgc
+rdet_hold det_hold det_sum 10k
+vdet_sum det_sum 0 0.45
+edet det_source 0 det_level 0 1
+vdet det det_source 0
+
+* loads: the sink with det at that level, the comparator input device on gain_gate
 xsink vdd 0 det ofs_gate vbp vbn dark_sink
 icompare vdd compare_tail 200n
 xcompare compare_drain gain_gate compare_tail vdd sg13_lv_pmos w=0.5u l=0.2u

@@ -13,8 +13,7 @@ vctia_ac ctia_inject 0 dc 0 ac 1
 vctia_on ctia_on 0 {vdd}
 vctia_off ctia_off 0 0
 
-xctia_dut ctia_vdd 0 ctia_hold ctia_vint ctia_vrefh ctia_vbp ctia_on ctia_off ctia_on ctia_off
-+ ctia_off ctia_on ctia_off ctia_on ctia_sum ctia_gate ctia
+xctia_dut ctia_vdd 0 ctia_hold ctia_vint ctia_vrefh ctia_vbp ctia_on ctia_on ctia_off ctia_sum ctia_gate ctia
 
 * comparator as the load of vint
 xctia_cmp ctia_vdd 0 ctia_vint ctia_vth ctia_cmp ctia_vbp comparator

@@ -7,21 +7,19 @@ vsupply vdd 0 {vdd}
 * count rises at 100 ns and falls at 5 us, comparator pulses every 130 ns through 100 ohm
 vcount count_source 0 pwl(0 0 100n 0 101n {vdd} 5u {vdd} 5.001u 0)
 rcount count_source count 100
-vfull full 0 0
+vfull full_source 0 0
+rfull full_source full 100
 vcmp cmp_source 0 pulse(0 {vdd} 200n 1n 1n 3n 130n)
 rcmp cmp_source cmp 100
 
-xreset vdd 0 cmp count full pulse count_late s_in s_in_b s_int s_int_b s_rst s_rst_b s_az s_az_b reset_path
+xreset vdd 0 cmp count full pulse count_late s_in s_int s_az reset_path
 
 * logic and switch loads
 cpulse pulse 0 5f
 ccount_late count_late 0 5f
 cs_in s_in 0 2f
-cs_int s_int 0 2f
-cs_int_b s_int_b 0 2f
-cs_rst_b s_rst_b 0 3f
-cs_az s_az 0 2f
-cs_az_b s_az_b 0 2f
+cs_int s_int 0 6f
+cs_az s_az 0 3f
 
 .tran 5n 6u
 .meas tran width trig v(pulse) val={vdd/2} rise=5 targ v(pulse) val={vdd/2} fall=5

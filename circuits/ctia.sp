@@ -1,6 +1,6 @@
 * single-transistor capacitive transimpedance integrator with auto-zero reset
 
-.subckt ctia vdd vss hold vint vrefh vbp s_in s_in_b s_int s_int_b s_rst s_rst_b s_az s_az_b sum gate
+.subckt ctia vdd vss hold vint vrefh vbp s_in s_int s_az sum gate
 
 * inverter amplifier
 * weak inversion at 4 uA keeps vdsat near 0.1 V, so vint can ramp down to 0.10 V
@@ -15,10 +15,14 @@ xm2 drain loadbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xrload vbp loadbias vss rppd w=0.5u l=20u b=0
 xcload loadbias vdd cap_cmim w=10u l=10u
 
-* integration capacitor
-* 175 fF: with the comparator's late trip and the sum shift a count then takes about
-* 133 fC at gain code 226, which centres the 1.00 uA reading near 750
-xcint vint sum cap_cmim w=10.8u l=10.8u
+* integration capacitor and time advance
+* cint and clead together hold 190 fF, which gives about 133 fC a count at gain code 226.
+* clead charges through rlead, so vint runs rlead clead^2 / 190 fF (about 5 ns) ahead of
+* the charge on sum; that cancels the comparator delay and the auto-zero level shift,
+* and tracks the load current, which is set by an rppd too
+xcint vint sum cap_cmim w=9.3u l=9.3u
+xclead lead sum cap_cmim w=6.3u l=6.3u
+xrlead vint lead vss rppd w=0.5u l=100u b=4
 
 * input charge store behind m5 while s_in is open
 * 100 fF keeps the hold node within about 0.11 V over an 8 ns pulse at 1.4 uA
@@ -28,16 +32,21 @@ xchold hold vss cap_cmim w=8.1u l=8.1u
 xmin hold s_in sum vss sg13_lv_nmos w=0.5u l=0.13u
 
 * s_int: out plate (vint) to drain, the full vint range needs both devices
+* s_az is the complement of s_int, so the pmos half is gated by it
 xmintn vint s_int drain vss sg13_lv_nmos w=0.5u l=0.13u
-xmintp vint s_int_b drain vdd sg13_lv_pmos w=1u l=0.13u
+xmintp vint s_az drain vdd sg13_lv_pmos w=1u l=0.13u
 
-* s_rst: out plate (vint) to vrefh
+* s_rst: out plate (vint) to vrefh, closed while s_int is low
 * 2 um keeps the out plate time constant under 1 ns against cint
-xmrst vint s_rst_b vrefh vdd sg13_lv_pmos w=2u l=0.13u
+xmrst vint s_int vrefh vdd sg13_lv_pmos w=2u l=0.13u
+* lead is reset with vint, or clead would carry part of the last count into the next
+xmrstl lead s_int vrefh vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * s_az: drain to gate of m1, with a half-size dummy on sum
+* s_az falls slowly, so the nmos opens near 0.85 V, well before the pmos of s_int closes
+* near 0.5 V; on the way up the pmos opens first
 xmaz drain s_az sum vss sg13_lv_nmos w=0.3u l=0.13u
-xmazd sum s_az_b sum vss sg13_lv_nmos w=0.15u l=0.13u
+xmazd sum s_int sum vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wire loads
 xwsum sum vss cparasitic c=3f

@@ -9,29 +9,32 @@ xloop vdd vss det ofs_gate vbp vbn src src dark_sink_loop
 xtail tail vbp vdd vdd sg13_lv_pmos w=0.4u l=2u $ about 20 nA, which sets the mirror levels below
 
 * input pair
-* 0.1 um2 of gate on ofs_gate, because its tunnelling current discharges the offset hold
-xinp first ofs_gate tail vdd sg13_lv_pmos w=0.2u l=0.5u
-xinn mirror sense tail vdd sg13_lv_pmos w=0.2u l=0.5u
+* src settles 31 mV under ofs_gate, so that code 0 keeps the sink off against a random offset near 8 mV sigma.
+* the sense side is four units in series, each two wide, for half the strength of the ofs_gate unit, and
+* the load takes 0.8 of the diode current. units of one size hold the offset near n ut ln 2.5 at every corner,
+* because a single longer device loses most of it to the higher threshold of the short channel
+xinp first ofs_gate tail vdd sg13_lv_pmos w=0.2u l=0.5u $ 0.1 um2, because its tunnelling current discharges the offset hold
+xinn1 mirror sense inn1 vdd sg13_lv_pmos w=0.4u l=0.5u ng=2
+xinn2 inn1 sense inn2 vdd sg13_lv_pmos w=0.4u l=0.5u ng=2
+xinn3 inn2 sense inn3 vdd sg13_lv_pmos w=0.4u l=0.5u ng=2
+xinn4 inn3 sense tail vdd sg13_lv_pmos w=0.4u l=0.5u ng=2
 
 * first-stage load
-* two short devices in series put the mirror at 0.17 v at ff_hot, above 4 ut,
-* and at 0.38 v at ss_cold, 0.1 v under the tail with both inputs at 0 v
-xdiode_top mirror mirror diode vss sg13_lv_nmos w=0.3u l=0.2u
-xdiode_bottom diode mirror vss vss sg13_lv_nmos w=0.3u l=0.2u
-xload_top first mirror load vss sg13_lv_nmos w=0.3u l=0.2u
-xload_bottom load mirror vss vss sg13_lv_nmos w=0.3u l=0.2u
+* long channels for matching, narrow ones to keep the diode above 3.5 ut at ff_hot
+xdiode mirror mirror vss vss sg13_lv_nmos w=0.625u l=8u
+xload first mirror vss vss sg13_lv_nmos w=0.5u l=8u
 
 * second stage
-xgain_top drive first gain vss sg13_lv_nmos w=1.2u l=0.2u $ four loads at the density of the mirror
+xgain_top drive first gain vss sg13_lv_nmos w=1.2u l=0.2u
 xgain_bottom gain first vss vss sg13_lv_nmos w=1.2u l=0.2u
 xpullup drive vbp vdd vdd sg13_lv_pmos w=0.8u l=2u $ about 40 nA, so the right-half-plane zero sits four times above crossover
-xcomp drive first cap_cmim w=6u l=6u $ 54 fF, 69 degrees or more at every corner
+xcomp drive first cap_cmim w=8u l=8u $ 96 fF, 68 degrees or more at every corner against the slow mirror pole
 
 * sink and cascode
 * the short channel keeps code 0 under 30 nA at ff_hot with drive at vss
 xsink mid drive src vss sg13_lv_nmos w=10u l=0.2u
 xcasc det cascode mid vss sg13_lv_nmos w=20u l=1u $ weak inversion at 7 ua, so about 0.1 v across it is enough
-xr src vss vss rppd w=0.5u l=147u b=0 $ 75 kohm, 6.7 ua at code 1023
+xr src vss vss rppd w=0.5u l=130.5u b=0 $ 66 kohm, 7.0 ua at code 1023 after the built-in offset
 
 * cascode gate
 * the gate sits one short-channel diode above src. its 10 nA returns through the resistor,

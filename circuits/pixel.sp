@@ -2,10 +2,10 @@
 
 .subckt pixel vdd vss det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout
 
-xbias vdd vss vbp vbn ptat_bias
+xbias vdd vss vbp vbn vbl ptat_bias
 
 * input and dark current
-xinput vdd vss det hold vbp vbn input_rgc
+xinput vdd vss det hold vbp vbn vbl input_rgc
 xsink vdd vss det ofs_gate vbp vbn dark_sink
 
 * trim dac, qout is the serial bit
@@ -13,9 +13,9 @@ xdac vdd vss vrefh vrefo vrefl qout edac cal count phi1 phi2 cs ofs_hold gain_ho
 xcaps cs ofs_hold gain_hold vss dac_caps
 
 * integrator, comparator and reset
-xctia vdd vss hold vint vrefh vbp s_in s_in_b s_int s_int_b s_rst s_rst_b s_az s_az_b sum sum ctia
+xctia vdd vss hold vint vrefh vbp s_in s_int s_az sum sum ctia
 xcmp vdd vss vint gain_gate cmp vbp comparator
-xreset vdd vss cmp count full pulse count_late s_in s_in_b s_int s_int_b s_rst s_rst_b s_az s_az_b reset_path
+xreset vdd vss cmp count full pulse count_late s_in s_int s_az reset_path
 
 * counter and shift register, as d_cosim or as kit gates
 xlogic vdd vss pulse clk count count_late ninit qin qout full pixel_logic_view

@@ -1,4 +1,4 @@
-.subckt ptat_bias vdd vss vbp vbn
+.subckt ptat_bias vdd vss vbp vbn vbl
 
 * beta multiplier
 xmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u $ unit pmos
@@ -6,6 +6,12 @@ xmirror_out vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u $ unit pmos
 xdiode vbn vbn vss vss sg13_lv_nmos w=1u l=2u $ unit nmos, so vbn matches a diode-connected unit at 100 nA
 xwide vbp vbn degen vss sg13_lv_nmos w=4u l=2u ng=4 $ four units give n ut ln4 across the resistor
 xdegen degen vss vss rppd w=0.5u l=110u b=9 $ about 575 kohm for 100 nA at tt, 27 c
+
+* low-current line
+* one 1 um by 20 um nmos on vbl carries about 3.7 nA. shorter channels leave the diode under 4 ut,
+* where its current falls off and the ratio drifts by up to 85% at ff_hot
+xline vbl vbp vdd vdd sg13_lv_pmos w=1u l=10u $ about 12 nA
+xline_diode vbl vbl vss vss sg13_lv_nmos w=4u l=20u ng=4
 
 * start-up request
 * the weak pull-up has its gates on vss, because its long channels on vbn stretched the settling by 10 us

@@ -29,7 +29,7 @@ xmpb n b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmpc y c n vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends rp_aoi21
 
-.subckt reset_path vdd vss cmp count full pulse count_late s_in s_in_b s_int s_int_b s_rst s_rst_b s_az s_az_b
+.subckt reset_path vdd vss cmp count full pulse count_late s_in s_int s_az
 
 * enable: acquisition and not full
 xcountb count countb vdd vss rp_inv
@@ -39,39 +39,36 @@ xen countb full enable vdd vss rp_nor2
 * a new pulse is refused while enable is low, a started one runs out
 xset cmp enable q setb vdd vss rp_aoi21
 xq setb clear q vdd vss rp_nor2
-xqb q qb vdd vss rp_inv
 
 * pulse width
-* the long pull-down discharges the timing node in about 15 ns; the pull-up restores it in
+* the long pull-down discharges the timing node in about 8 ns, and the pull-up restores it in
 * about 1 ns, which holds clear until setb is high, so the latch never sees a runt reset
 xmwn width q vss vss sg13_lv_nmos w=0.15u l=20u
 xmwp width q vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xcw vss width vss vss sg13_lv_nmos w=1u l=2u
-xclear width clear vdd vss rp_inv
+xcw vss width vss vss sg13_lv_nmos w=0.5u l=1u
+* the long pull-down stack limits the crowbar current while the timing node falls slowly
+xclearp clear width vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xclearn clear width clear_stack vss sg13_lv_nmos w=0.3u l=0.13u
+xclears clear_stack vdd vss vss sg13_lv_nmos w=0.15u l=2u
 
 * counter clock
 xpulse1 q pulsen vdd vss rp_inv
 xpulse2 pulsen pulse vdd vss rp_inv
 
-* reset state: pulse, or no enable
-xrs qb enable reset vdd vss rp_nand2
-xr0 reset resetb vdd vss rp_inv
-xr1 resetb s_rst vdd vss rp_inv
-xr2 s_rst s_rst_b vdd vss rp_inv
-xr3 s_rst_b late vdd vss rp_inv
+* switch drive
+* s_int falls at once when a pulse starts or enable drops, and rises over about 0.3 ns
+* through its weak pull-up; s_rst closes with it, and s_az follows as its inverse
+xenb enable enableb vdd vss rp_inv
+xintn1 s_int q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xintn2 s_int enableb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xintp1 s_int_mid q vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xintp2 s_int enableb s_int_mid vdd sg13_lv_pmos w=0.3u l=0.5u
+* the weak pull-down lets s_az fall over about 0.3 ns, which orders s_az against s_int
+xazp s_az s_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xazn s_az s_int vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* s_int opens first and closes last
-xint reset late s_int vdd vss rp_nor2
-xintb s_int s_int_b vdd vss rp_inv
-
-* s_az closes after s_int opens, and opens first
-xaz resetb s_rst_b s_az vdd vss rp_nor2
-xazb s_az s_az_b vdd vss rp_inv
-
-* s_in opens with the pulse and closes with s_int
-* s_az is open by then, so the held charge only moves onto cint
-xin late enable q s_in vdd vss rp_aoi21
-xinb s_in s_in_b vdd vss rp_inv
+* s_in opens with the pulse and closes once s_az has fallen
+xin s_az enable q s_in vdd vss rp_aoi21
 
 * count_late, both edges at least 15 ns behind count, through the slow inverter
 xmln countslow count vss vss sg13_lv_nmos w=0.15u l=12u

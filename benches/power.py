@@ -1,0 +1,137 @@
+"""Frame-average power of the pixel at full-count input, from three simulations that run
+side by side. The acquisition part is the pixel with the logic in d_cosim behind kit
+buffers, counting at full scale, read from vdd and the references over a window of
+acquisition. The logic part is the logic alone as kit gates, clocked by pulses at the
+full-count period. The communication part is the pixel with the logic as kit gates through
+one communication phase, shift and conversion. A frame is 96 us of acquisition and 4 us of
+communication, so total = 0.96 (acquisition + logic) + 0.04 communication. The kit buffers
+at the d_cosim pins stay in the acquisition part, so the logic's input pins count twice."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import frames  # noqa: E402
+from stimulus import Schedule, deck_lines  # noqa: E402
+
+FRAME = 100e-6
+ACQUISITION = 96e-6
+FULL_PERIOD = ACQUISITION / 1023
+FULL_SIGNAL = 1.376e-6
+WINDOW = (2e-6, 5e-6)
+LOGIC_WINDOW = (1e-6, 4e-6)
+GATES = os.path.join(frames.ROOT, "build/logic/pixel_logic_gates.sp")
+
+
+def power_lines(window):
+    start, stop = window
+    return [f"meas tran supply_w avg par('-{{vdd}}*i(vsup)') from={start:.6e} to={stop:.6e}",
+            f"meas tran reference_w avg par('-(0.9*i(vvrefh)+0.5*i(vvrefo))') from={start:.6e} to={stop:.6e}",
+            "let total_uw = 1e6*(supply_w + reference_w)",
+            "print total_uw"]
+
+
+def gates_view():
+    return [f".include {GATES}",
+            ".subckt pixel_logic_view vdd vss pulse clk count count_late ninit qin qout full",
+            "xgates vdd vss pulse clk count count_late ninit qin qout full pixel_logic_gates",
+            ".ends pixel_logic_view"]
+
+
+def idle_controls():
+    """Acquisition from 0.2 us, ninit released 80 ns later, every other control low."""
+    return [*(f"v{name} {name}_source 0 0\nr{name} {name}_source {name} 100" for name in ("clk", "edac", "cal", "phi1", "phi2", "qin")),
+            "vcount count_source 0 pwl(0 0 200n 0 201n {vdd})", "rcount count_source count 100",
+            "vninit ninit_source 0 pwl(0 0 280n 0 281n {vdd})", "rninit ninit_source ninit 100"]
+
+
+def acquisition_deck(folder, offset_word):
+    return "\n".join([
+        "* acquisition at full count, logic in d_cosim",
+        *frames.pixel_lines(frames.logic_view(folder)),
+        f"idet vdet det {frames.DARK + FULL_SIGNAL:.6e}", "cdet det vdet 15p",
+        *idle_controls(),
+        *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
+        ".csparam half={vdd/2}",
+        ".save i(vsup) i(vvrefh) i(vvrefo) v(xpix.pulse)",
+        ".control",
+        f"tran 10n {WINDOW[1]:.6e} 0 2n",
+        *power_lines(WINDOW),
+        "meas tran period trig v(xpix.pulse) val=$&half rise=10 targ v(xpix.pulse) val=$&half rise=30",
+        "let period_ns = period*1e9/20",
+        "print period_ns",
+        ".endc", ".end"]) + "\n"
+
+
+def logic_deck():
+    return "\n".join([
+        "* logic as kit gates counting at the full-count period",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.path.join(os.environ['PDK_ROOT'], frames.KIT_CELLS)}",
+        f".include {GATES}",
+        "vsup vdd 0 {vdd}",
+        f"vpulse pulse_source 0 pulse(0 {{vdd}} 300n 1n 1n 9n {FULL_PERIOD:.6e})", "rpulse pulse_source pulse 100",
+        "vcount count_source 0 pwl(0 0 100n 0 101n {vdd})", "rcount count_source count 100",
+        "vlate late_source 0 pwl(0 0 140n 0 141n {vdd})", "rlate late_source count_late 100",
+        "vninit ninit_source 0 pwl(0 0 180n 0 181n {vdd})", "rninit ninit_source ninit 100",
+        "vclk clk 0 0", "vqin qin 0 0",
+        "xlogic vdd 0 pulse clk count count_late ninit qin qout full pixel_logic_gates",
+        "cqout qout 0 20f", "cfull full 0 10f",
+        ".save i(vsup)",
+        ".control",
+        f"tran 1n {LOGIC_WINDOW[1]:.6e}",
+        f"meas tran supply_w avg par('-{{vdd}}*i(vsup)') from={LOGIC_WINDOW[0]:.6e} to={LOGIC_WINDOW[1]:.6e}",
+        "let total_uw = 1e6*supply_w",
+        "print total_uw",
+        ".endc", ".end"]) + "\n"
+
+
+def communication_deck(folder, offset_word):
+    schedule = Schedule(offset_word, frames.GAIN_WORD)
+    phase = schedule.first
+    return "\n".join([
+        "* one communication phase, logic as kit gates",
+        *frames.pixel_lines(gates_view()),
+        f"idet vdet det {frames.DARK + FULL_SIGNAL:.6e}", "cdet det vdet 15p",
+        *deck_lines(schedule),
+        *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
+        ".save i(vsup) i(vvrefh) i(vvrefo)",
+        ".control",
+        f"tran 10n {phase.end:.6e} 0 2n",
+        *power_lines((phase.start, phase.end)),
+        ".endc", ".end"]) + "\n"
+
+
+def printed(folder, name):
+    with open(os.path.join(folder, "run.log"), errors="replace") as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 3 and words[0] == name and words[1] == "=":
+                return float(words[2])
+    raise ValueError(f"{folder}/run.log prints no {name}")
+
+
+def frame_average(acquisition_uw, logic_uw, communication_uw):
+    return (ACQUISITION * (acquisition_uw + logic_uw) + (FRAME - ACQUISITION) * communication_uw) / FRAME
+
+
+def main():
+    offset_word = frames.dark_code()
+    started = {}
+    for name in ("acquisition", "logic", "communication"):
+        folder = frames.run_folder(name)
+        text = {"acquisition": lambda: acquisition_deck(folder, offset_word), "logic": logic_deck,
+                "communication": lambda: communication_deck(folder, offset_word)}[name]()
+        started[name] = (folder, frames.start(folder, text))
+    found = {"offset_word": offset_word}
+    for name, (folder, process) in started.items():
+        frames.finish(folder, process)
+        found[f"{name}_uw"] = printed(folder, "total_uw")
+    found["period_ns"] = printed(started["acquisition"][0], "period_ns")
+    found["total_uw"] = frame_average(found["acquisition_uw"], found["logic_uw"], found["communication_uw"])
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
