@@ -75,8 +75,8 @@ CROSSED_BENCHES = startup stability sink dac droop timing core
 crossed: logic
 	@mkdir -p runs
 	{ for bench in $(CROSSED_BENCHES); do \
-	    echo "$$ signoff sim benches/crossed.toml $$bench --corner $(CROSSED)"; \
-	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED); \
+	    echo "$$ signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0"; \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0; \
 	  done; } 2>&1 | tee runs/crossed.txt
 
 unit:

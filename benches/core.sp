@@ -91,6 +91,12 @@ let period_1u_ns = (t_b - t_a) / 5 * 1e9
 let charge_1u_fc = i_net * (t_b - t_a) / 5 * 1e15
 let current_1u_na = i_net * 1e9
 let delay_ns = (t_cmp - t_cross) * 1e9
+meas tran vbp_low min v(vbp) from=t_a to=t_b
+meas tran vbp_high max v(vbp) from=t_a to=t_b
+meas tran vbn_low min v(vbn) from=t_a to=t_b
+meas tran vbn_high max v(vbn) from=t_a to=t_b
+let vbp_ripple_mv = (vbp_high - vbp_low) * 1e3
+let vbn_ripple_mv = (vbn_high - vbn_low) * 1e3
 
 alter idet dc = 6.376e-6
 tran 0.5n 1.05u 0 2n
@@ -114,6 +120,7 @@ let residual_1u4_pct = (charge_1u4_fc / tran2.charge_144n_fc - 1) * 100
 print tran1.period_44n_ns tran1.charge_44n_fc tran1.current_44n_na
 print tran2.period_144n_ns tran2.charge_144n_fc tran2.current_144n_na
 print tran3.period_1u_ns tran3.charge_1u_fc tran3.current_1u_na tran3.delay_ns
+print tran3.vbp_ripple_mv tran3.vbn_ripple_mv
 print period_1u4_ns charge_1u4_fc current_1u4_na m5_vsd_min_mv
 print linearity_pct residual_1u4_pct
 rusage time

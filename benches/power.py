@@ -20,14 +20,17 @@ FULL_PERIOD = ACQUISITION / 1023
 FULL_SIGNAL = 1.376e-6
 WINDOW = (2e-6, 5e-6)
 LOGIC_WINDOW = (1e-6, 4e-6)
+QUIET = (45e-9, 75e-9)
 GATES = os.path.join(frames.ROOT, "build/logic/pixel_logic_gates.sp")
 
 
 def power_lines(window):
     start, stop = window
-    return [f"meas tran supply_w avg par('-{{vdd}}*i(vsup)') from={start:.6e} to={stop:.6e}",
-            f"meas tran reference_w avg par('-(0.9*i(vvrefh)+0.5*i(vvrefo))') from={start:.6e} to={stop:.6e}",
-            "let total_uw = 1e6*(supply_w + reference_w)",
+    return ["let supply_power = -$&supply * i(vsup)",
+            "let reference_power = -(0.9 * i(vvrefh) + 0.5 * i(vvrefo))",
+            f"meas tran supply_w avg supply_power from={start:.6e} to={stop:.6e}",
+            f"meas tran reference_w avg reference_power from={start:.6e} to={stop:.6e}",
+            "let total_uw = 1e6 * (supply_w + reference_w)",
             "print total_uw"]
 
 
@@ -53,13 +56,21 @@ def acquisition_deck(folder, offset_word):
         *idle_controls(),
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
         ".csparam half={vdd/2}",
+        ".csparam supply={vdd}",
         ".save i(vsup) i(vvrefh) i(vvrefo) v(xpix.pulse)",
         ".control",
         f"tran 10n {WINDOW[1]:.6e} 0 2n",
         *power_lines(WINDOW),
         "meas tran period trig v(xpix.pulse) val=$&half rise=10 targ v(xpix.pulse) val=$&half rise=30",
-        "let period_ns = period*1e9/20",
+        "let period_ns = period * 1e9 / 20",
         "print period_ns",
+        "* static supply power in the quiet middle of a ramp, the rest of the supply power is switching",
+        "meas tran quiet when v(xpix.pulse)=$&half rise=12",
+        f"let quiet_from = quiet + {QUIET[0]:g}",
+        f"let quiet_to = quiet + {QUIET[1]:g}",
+        "meas tran static_w avg supply_power from=$&quiet_from to=$&quiet_to",
+        "let switching_fj = (supply_w - static_w) * period_ns * 1e6",
+        "print switching_fj",
         ".endc", ".end"]) + "\n"
 
 
@@ -77,11 +88,13 @@ def logic_deck():
         "vclk clk 0 0", "vqin qin 0 0",
         "xlogic vdd 0 pulse clk count count_late ninit qin qout full pixel_logic_gates",
         "cqout qout 0 20f", "cfull full 0 10f",
+        ".csparam supply={vdd}",
         ".save i(vsup)",
         ".control",
         f"tran 1n {LOGIC_WINDOW[1]:.6e}",
-        f"meas tran supply_w avg par('-{{vdd}}*i(vsup)') from={LOGIC_WINDOW[0]:.6e} to={LOGIC_WINDOW[1]:.6e}",
-        "let total_uw = 1e6*supply_w",
+        "let supply_power = -$&supply * i(vsup)",
+        f"meas tran supply_w avg supply_power from={LOGIC_WINDOW[0]:.6e} to={LOGIC_WINDOW[1]:.6e}",
+        "let total_uw = 1e6 * supply_w",
         "print total_uw",
         ".endc", ".end"]) + "\n"
 
@@ -95,6 +108,7 @@ def communication_deck(folder, offset_word):
         f"idet vdet det {frames.DARK + FULL_SIGNAL:.6e}", "cdet det vdet 15p",
         *deck_lines(schedule),
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
+        ".csparam supply={vdd}",
         ".save i(vsup) i(vvrefh) i(vvrefo)",
         ".control",
         f"tran 10n {phase.end:.6e} 0 2n",
@@ -128,6 +142,7 @@ def main():
         frames.finish(folder, process)
         found[f"{name}_uw"] = printed(folder, "total_uw")
     found["period_ns"] = printed(started["acquisition"][0], "period_ns")
+    found["switching_fj"] = printed(started["acquisition"][0], "switching_fj")
     found["total_uw"] = frame_average(found["acquisition_uw"], found["logic_uw"], found["communication_uw"])
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

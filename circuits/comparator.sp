@@ -6,9 +6,9 @@
 xmtail tail tailbias vdd vdd sg13_lv_pmos w=4u l=2u
 
 * tail gate filter
-* the tail steps by several hundred millivolts on every decision; the filter keeps that
-* off the shared vbp line
-xrtail vbp tailbias vss rppd w=0.5u l=20u b=0
+* the tail steps by several hundred millivolts on every decision; the long rppd keeps the
+* kick through its gate overlap off the shared vbp line, under 0.4 mV at every corner
+xrtail vbp tailbias vss rppd w=0.5u l=300u b=13
 xctail tailbias vdd cap_cmim w=8u l=8u
 
 * input pair

@@ -12,7 +12,7 @@ xm2 drain loadbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 * load gate filter
 * the drain steps by up to 0.7 V on every count, and its gate overlap would
 * otherwise kick the shared vbp line that the comparator tail also uses
-xrload vbp loadbias vss rppd w=0.5u l=20u b=0
+xrload vbp loadbias vss rppd w=0.5u l=300u b=13
 xcload loadbias vdd cap_cmim w=10u l=10u
 
 * integration capacitor and time advance

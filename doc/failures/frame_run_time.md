@@ -1,14 +1,35 @@
 # Whole-pixel frame far over its simulation budget
 
-The plan budgets a full frame at one corner at 5 minutes. The first whole-pixel decks took
-about 20 to 25 CPU seconds for each microsecond of acquisition, so a frame takes about an hour
-at tt, where about 750 counts fall in the 96 us acquisition (35 minutes at ff_hot with 291). The causes measured on 1.5 us slices: about 8 us of PSP evaluation per
-transistor and Newton iteration; 300 transistors, of which the input block holds 91 in
-series stacks; about 110 time points and 6 to 19 iterations per point for each count; and
-XSPICE, which forces trtol to 1 whenever a bridge or d_cosim instance is present.
+A frame costs about 4.5 CPU seconds a pulse at tt (slice bench), against 1.2 s in the plan,
+so a frame of about 750 counts takes close to an hour. The first cut took 5.7 s a pulse with
+about 292 transistors. Three changes were made and measured on a 3 us acquisition slice
+with iterations counted by ngspice:
 
-Replacing the dark sink's stacks cut that block from 44 to 14 transistors. Collapsing the
-input block's stacks into single long devices changed its currents through the body effect
-of the stacked devices and broke its loop measurement, so that change was not kept. The
-frame bench runs with a 100 minute limit, and the input capacitance and linearity benches,
-which need two and three frames, are stopped after 5 minutes in CI until frames are faster.
+| Change | Newton iterations a pulse | Result |
+|---|---|---|
+| first cut, 292 transistors, reset path with a 24 ns pulse | 1750 | reference |
+| input_rgc from 91 to 18 transistors on vbl, boosted comparator, 9 ns pulse | 2000 | fewer devices, more edges |
+| reset path rebuilt as two chains of early and late gates | 1990 | 12% more iterations than the old structure, dropped |
+| switch drive reduced to s_int, s_az and s_in from one skewed nor | 1875 | kept, 6% fewer |
+| bench-driven logic pins as wire loads instead of kit buffers | | kept, 192 transistors in all |
+
+About 390 accepted time points fall in each pulse, a third of them in the 2 ns around each of
+the two switching sequences, where the step stays near 5 to 10 ps across about 30 gate
+edges. A third of the time points are rejected. Faster or slower edges do not change the
+count much, because a step that resolves an edge scales with the edge.
+
+Solver settings were measured against reltol 1e-5 on the same slice (runs/solver.txt):
+
+| Setting | Iterations | Period against reltol 1e-5 |
+|---|---|---|
+| gear, reltol 1e-4, 2 ns step limit (kept) | 1 | within 0.01% |
+| gear, reltol 1e-3 | 0.69 | stopped with timestep too small |
+| gear, reltol 1e-3, 10 ns step limit | 0.58 | 3.4% short |
+| trap, reltol 1e-3 | | "time reversal" errors from the Icarus shim void the run |
+| gear with xtrtol 7 | 1.00 | no change, the step is not set by truncation error |
+| gear with a 4 ns or 10 ns step limit | 0.97, 0.95 | kept at 2 ns for the comparator decisions |
+| logic as kit gates instead of d_cosim | 1.36 with 400 more devices | XSPICE does not cause the rejected points |
+
+The 15 minute budget is not met, and the frame bench's cpu_s_per_pulse shows the figure.
+The linearity and input capacitance benches, which need several frames a corner, run outside
+CI in benches/long.toml.

@@ -1,12 +1,20 @@
 # No operating point of the whole pixel at ss_cold
 
-At ss_cold the frame deck stops before its first time step: gmin stepping, source stepping
-and the transient fallback all fail, with the last report on xpix.vbp. At tt and ff_hot the
-same deck finds its operating point. The bias line drives about a hundred gates (the input
-block's current-source stacks alone hold 77), and the ptat_bias loop with its start-up has
-to settle through all of them at 1.08 V and 0 C. Starting guesses for vbp, vbn, det, g5 and
-the start-up nodes, more gmin and source steps, and more analog-event alternations did not
-help.
+At ss_cold the frame deck stopped before its first time step. The first operating point
+needed the transient fallback after gmin and source stepping failed, and the second one,
+after the d_cosim outputs had settled, failed with "timestep too small" at xpix.vbp. With the
+logic replaced by resistors the operating point also needed the fallback, and its result was
+no DC solution: the sink amplifier sat with its output at ground and the isolated offset gate
+had lost its initial level, because the fallback ignores .ic lines. Starting guesses as
+.nodeset lines and more gmin and source steps did not help. A run with uic and .ic lines for
+every node started from the wrong levels, because the inner node of each cmim behind its
+series resistor starts at zero.
 
-Not fixed yet. The function row at ss_cold stays open, and the fix is expected from fewer and
-shorter bias loads on vbn in the input block and a stiffer bias line.
+Frame decks now take every node's level from the last point of a power-up run of 150 us in
+the reset state. The supply, the references and the detector current ramp together over
+5 us, the holds and their gates are clamped to the loaded words by bench sources, and the
+register's outputs are held low by resistors. The frame deck gives all these levels as .ic
+lines, so its operating point only has to settle the logic view, and it converges at every
+corner without stepping. Clamping the holds matters: with the references up before the
+supply, the share switches dumped each hold onto the sample capacitor during the ramp. The
+power-up run takes about 15 s.
