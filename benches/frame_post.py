@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 THRESHOLD_FRACTION = 0.5
-SINK_OHMS = 76.4e3
+SINK_OHMS = 66e3
 SETTLED_WINDOW = 400e-9
 
 

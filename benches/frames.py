@@ -20,7 +20,11 @@ DARK = 5e-6
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
 
 
-def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK):
+STEP = 2e-9
+FALLBACK_STEP = 1.5e-9
+
+
+def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP):
     """The pixel with the detector, references and control waveforms of one frame, started
     from its reset state. The signal joins the dark current at signal_start."""
     if signal_start > 0:
@@ -38,7 +42,7 @@ def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK):
         *start,
         ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".control",
-        f"tran 10n {schedule.stop:.6e} 0 2n",
+        f"tran 10n {schedule.stop:.6e} 0 {step:g}",
         "rusage time",
         "wrdata frame.txt v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".endc",
@@ -182,19 +186,36 @@ def simulate(folder, text):
     finish(folder, start(folder, text))
 
 
-def readings(runs):
+def readings(runs, fallback=False):
     """Run the frames of one bench side by side and return the figures of each by name.
-    runs maps a name to (schedule, signal, cdet, signal_start)."""
+    runs maps a name to (schedule, signal, cdet, signal_start). With fallback, each frame
+    also runs with the smaller step limit FALLBACK_STEP, because a frame can stop with
+    "timestep too small" deep into its acquisition; the figures come from the run with the
+    normal step limit when it finishes, and the other one is then stopped."""
     started = {}
     for name, (schedule, signal, cdet, signal_start) in runs.items():
-        folder = run_folder(name)
-        started[name] = (folder, start(folder, deck(folder, schedule, signal, cdet, signal_start)))
+        steps = (STEP, FALLBACK_STEP) if fallback else (STEP,)
+        started[name] = []
+        for step in steps:
+            folder = run_folder(name if step == STEP else f"{name}_fallback")
+            started[name].append((folder, step, start(folder, deck(folder, schedule, signal, cdet, signal_start, step=step))))
     found = {}
-    for name, (folder, process) in started.items():
-        finish(folder, process)
+    for name, attempts in started.items():
+        for index, (folder, step, process) in enumerate(attempts):
+            try:
+                finish(folder, process)
+            except RuntimeError:
+                if index + 1 == len(attempts):
+                    raise
+                continue
+            for _, _, other in attempts[index + 1:]:
+                other.kill()
+                other.wait()
+            break
         time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
         found[name] = frame_post.figures(runs[name][0], time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
         found[name]["cpu_s"] = frame_post.cpu_seconds(os.path.join(folder, "run.log"))
+        found[name]["step_limit_ns"] = step * 1e9
     return found
 
 
@@ -247,7 +268,7 @@ def code_for(level, current, wanted):
 def frame(offset_word):
     """One frame at 1.00 uA over the dark current, words loaded serially, count read out. The
     offset word is the dark code at the corner, which at tt is the nominal word."""
-    found = readings({"frame": (Schedule(offset_word, GAIN_WORD), 1e-6, 15e-12, 0.0)})["frame"]
+    found = readings({"frame": (Schedule(offset_word, GAIN_WORD), 1e-6, 15e-12, 0.0)}, fallback=True)["frame"]
     return {"offset_word": offset_word, **found, "cpu_s_per_pulse": found["cpu_s"] / max(found["pulses"], 1)}
 
 

@@ -50,9 +50,11 @@ xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.15u l=0.13u
 xso_dp ofs_hold share_ofs_on ofs_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
 
 * share switch to the gain hold
-xsg_n cs share_gain_on gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
+* the longer nmos has the lower threshold, so it still passes the 0.45 V gain level at ss_cold,
+* where the pmos is below threshold; 0.25 um keeps its leakage at ff_hot near 1 mV of droop
+xsg_n cs share_gain_on gain_hold vss sg13_lv_nmos w=0.45u l=0.25u
 xsg_p cs share_gain_off gain_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.15u l=0.13u
+xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.225u l=0.25u
 xsg_dp gain_hold share_gain_on gain_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
 
 * diffusion trim

@@ -65,7 +65,7 @@ def test_full_count_is_held(schedule):
     assert found["readout_errors"] == 0
 
 
-@pytest.mark.parametrize("drift", [(0.00764, -0.00382), (-0.00382, 0.00764), (-0.00764, 0.00382)])
+@pytest.mark.parametrize("drift", [(0.0066, -0.0033), (-0.0033, 0.0066), (-0.0066, 0.0033)])
 def test_sink_drift_is_the_largest_magnitude(schedule, drift):
     found = frame_post.figures(schedule, *synthetic(schedule, 718, 718, drift), SUPPLY)
     assert found["comm_sink_na"] == pytest.approx(100, rel=1e-3)

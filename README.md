@@ -31,15 +31,18 @@ to. Both views are built by make from the RTL.
 
 | Block | File | Function |
 |---|---|---|
-| ptat_bias | circuits/ptat_bias.sp | PTAT self-bias with start-up, 100 nA units on vbp and vbn |
-| input_rgc | circuits/input_rgc.sp | regulated common gate that holds det, clamped gate, over-trim recovery |
-| dark_sink | circuits/dark_sink.sp | cascoded NMOS sink whose current is the offset level over an rppd |
+| ptat_bias | circuits/ptat_bias.sp | PTAT self-bias with start-up, 100 nA units on vbp and vbn and a low-current line vbl of about 4 nA a device |
+| input_rgc | circuits/input_rgc.sp | regulated common gate that holds det, clamped gate, over-trim recovery, 18 transistors |
+| dark_sink | circuits/dark_sink.sp | cascoded NMOS sink whose current is the offset level over an rppd, with about -31 mV built into its amplifier |
 | trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion |
 | dac_caps | circuits/dac_caps.sp | Cs, Cofs and Cgain, 1.5 pF each |
-| ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int, S_rst and S_az |
-| comparator | circuits/comparator.sp | comparator of vint against the gain level, with a tail boost |
-| reset_path | circuits/reset_path.sp | pulse one-shot, blanking, break-before-make drive, count_late |
+| ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int, S_rst and S_az, and a lead network across Cint that advances vint by about 5 ns |
+| comparator | circuits/comparator.sp | comparator of vint against the gain level, whose tail is boosted by twice its vint-side current during a decision |
+| reset_path | circuits/reset_path.sp | pulse one-shot, blanking, three switch drive nodes, count_late |
 | pixel_logic | rtl/pixel_logic.sv | ripple counter in acquisition, shift register in communication |
+
+The pixel holds 192 transistors with the logic in d_cosim behind kit buffers on the pins
+that pixel blocks drive.
 
 ## Results
 
@@ -83,11 +86,18 @@ make sim     # one frame of the whole pixel at typical
 make test    # unit tests, the lock check and signoff run on every configuration
 ```
 
-Other targets: `make corners` and `make mc` repeat the frame over the three corners and over
-ten fixed-seed mismatch samples and record their output under `runs/`; `make logic` builds
-the logic views; `make logic-bench` runs the logic testbench. `make trim`, `make layout`,
-`make pex` and `make datasheet` are not built yet.
+| Target | Runs | Record |
+|---|---|---|
+| `make corners` | the frame at tt, ss_cold and ff_hot | runs/corners.txt |
+| `make mc` | the frame over ten fixed-seed mismatch samples at tt | runs/mc.txt |
+| `make linearity`, `make input-cap` | the benches of several frames in benches/long.toml, at the three corners | runs/linearity.txt, runs/input-cap.txt |
+| `make solver` | the acquisition slice at the frame settings against reltol 1e-5 | runs/solver.txt |
+| `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml | runs/crossed.txt |
+| `make logic`, `make logic-bench` | the logic views and the logic testbench | |
 
-Open items, each with its reason, are in `signoff/pending`. The plan's review and how each
-finding is covered are in `doc/design_review.rst`, and each design failure met so far has a
-note in `doc/failures/`.
+`make trim`, `make layout`, `make pex` and `make datasheet` are not built yet.
+
+Open items, each with its reason, are in `signoff/pending`. Attempts at the limits that are
+still missed are in `runs/attempts.md`. The plan's reviews and how each finding is covered
+are in `doc/design_review.rst`, and each design failure met so far has a note in
+`doc/failures/`.

@@ -1,0 +1,47 @@
+# Attempts at missed limits
+
+Each row is one recorded attempt at a limit that is still missed, with what changed and the
+figure it gave, all on the schematic. Runs before the present commit were made on the
+working tree of that time and are not repeated.
+
+## core_delay (project row, at most 3 ns at 1.04 uA net)
+
+The delay is read on the core bench, or on a stand-alone ramp at the 5.3 mV/ns slope of
+1.04 uA where the core bench did not exist yet.
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 0 | first cut, no boost | 9.1 ns on the ramp at tt |
+| 1 | tail boost with a current limit, output straight from the mirror | 2.8, 6.0 and 0 ns on the ramp at tt, ss_cold and ff_hot, slow-ramp trip moving by 25 mV |
+| 2 | cross-coupled loads in place of the boost | 8 to 10 ns on the ramp |
+| 3 | tail boost with the old output inverter | 3.6 to 6.6 ns on the ramp, trip moving by 24 mV over the corners |
+| 4 | tail boost with a self-referenced output stage (kept) | 3.03, 3.65 and 2.46 ns on the core bench at tt, ss_cold and ff_hot |
+| 5 | tail 150 to 250 nA, mirror ratio 1.33 to 3, boost limit 0.5 to 2 uA, input and diode widths | 3.0 ns or more on the ramp at tt |
+| 6 | 300 um filters on the tail and load gates for the bias ripple (kept) | 3.11, 3.78 and 2.46 ns on the core bench |
+
+The advance in the integrator feedback cancels the constant part of the delay: the core's
+linearity is 0.11%, 0.16% and 0.19% at tt, ss_cold and ff_hot.
+
+## Frame run time (plan budget, 15 CPU minutes at tt, 1.2 s a pulse)
+
+See doc/failures/frame_run_time.md for the measurements behind each row.
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 0 | first cut | 5.7 s a pulse |
+| 1 | input block on vbl, 18 transistors | 2000 Newton iterations a pulse against 1750, with the boosted comparator and a shorter pulse |
+| 2 | reset path as chains of early and late gates | 1990 iterations a pulse, dropped |
+| 3 | switch drive from one skewed nor, bench-driven logic pins as wire loads | 1875 iterations a pulse, 4.5 s a pulse on the slice bench at tt |
+| 4 | solver settings (reltol 1e-3, trap, xtrtol 7, step limits) | rejected: 3.4% period error, failed runs, or under 5% fewer iterations |
+
+## power and switching_energy (at most 10 uW, and the plan's 100 fJ a count)
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 0 | first cut | 9.58 uW at 984 counts without the logic and the DAC, 280 fJ a count |
+| 1 | one-shot timing node into a starved inverter, three switch drive nodes, comparator output as a current-limited stage, power counted in three parts with the logic as kit gates | 11.57 uW at tt (9.79 uW acquisition, 1.87 uW logic, 9.36 uW communication), 250 fJ a count |
+
+## Over-trim recovery (plan budget, 10 us)
+
+Thirteen attempts on input_rgc are listed in doc/failures/input_rgc_recovery_ss_cold.md. The
+best kept figure is 12.85 us at ss_cold (9.27 us at tt, 7.14 us at ff_hot).
