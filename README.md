@@ -11,21 +11,28 @@ same register that shifts the count out.
 ```
   vdet --[detector]--+-- det --[input_rgc: M5]-- hold --S_in--+-- sum
                      |                                        |
-  ofs_gate --[dark_sink]                      vrefh --S_rst--+--[Cint]--+
-                                                             |          |
+  ofs_gate --[dark_sink]                      vrefh --S_rst--+--[Cint]-----------+
+                                                             +--[rlead]--[clead]-+
+                                                             |                   |
                                                             vint --S_int-- [ctia: M1, S_az]
                                                              |
   gain_gate -------------------------------------[comparator]-- cmp --[reset_path]-- pulse --[pixel_logic]-- qout
                                                                           |                     |
-                                                         S_in S_int S_rst S_az                 full
+                                                                s_in s_int s_az                full
   qout --[trim_dac: Cs, phi1, phi2]-- ofs_hold, gain_hold --iso-- ofs_gate, gain_gate
 ```
 
 All analog blocks are hand-written SPICE subcircuits on sg13_lv_nmos, sg13_lv_pmos,
 cap_cmim and rppd, one block a file in `circuits/`. The logic is `rtl/pixel_logic.sv`.
 Whole-pixel decks run the logic as an Icarus model in XSPICE d_cosim, with the kit's buffer
-cells as transistors at its pins; the power bench runs it as the kit gates that Yosys maps it
-to. Both views are built by make from the RTL.
+cells as transistors on the pins that pixel blocks drive. The power bench also runs the
+logic as the kit gates that Yosys maps it to. Both views are built by make from the RTL.
+
+The lead network of rlead and clead across Cint makes vint run about 5 ns ahead of the
+charge on sum, which cancels the comparator's detection delay and the auto-zero level shift
+of each count, so the charge per count stays flat from 44 nA to 1.42 uA. Frame decks start
+from the last point of a power-up run in the reset state, because the whole pixel with the
+logic in d_cosim finds no operating point of its own at ss_cold.
 
 ## Blocks
 
