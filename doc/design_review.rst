@@ -134,10 +134,10 @@ frame deck's solver statistics.
      - Every count kicked vbp by 14 to 17 mV, and the communication drift was read
        against a reference taken at the fall of count.
      - serious
-     - The communication drift is read on the sink source against its mean over the 400 ns
-       before count falls.
-     - frame bench (comm_sink_na); the ripple on vbp and vbn is not measured yet and is
-       listed in signoff/pending
+     - The comparator tail and integrator load gates take vbp through 300 um rppd filters,
+       and the communication drift is read on the sink source against its mean over the
+       400 ns before count falls.
+     - core bench, rows bias_ripple_vbp and bias_ripple_vbn; frame bench (comm_sink_na)
    * - F3
      - The sink amplifier offset had a sigma of 23 mV, and code 0 carried over 0.1 uA in
        14 of 30 samples at tt.

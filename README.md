@@ -53,35 +53,47 @@ that pixel blocks drive.
 
 ## Results
 
-All figures below come from the schematic (transistor-level netlists with the kit's wire
-loads, no layout), simulated on 2026-12-20. The frame figures are recorded in `runs/corners.txt`, and the
-others in `runs/test.txt`, the table of a `make test` run on a clean clone, which took about
-72 minutes, most of it the frame at tt. No figure comes from the
-model or an extracted layout yet.
+Every figure below comes from the schematic: transistor-level netlists with junction areas and
+the kit's estimated wire loads, no layout. The rows are from `runs/test.txt`, the table of a
+`make test` run of this commit on a clean clone; the other figures name their run. No figure
+comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, reading at 1.00 uA | 675 to 825 counts | 739 | - | - | met |
-| function, read-out errors | 0 | 0 | no operating point | 0 | open at ss_cold |
-| sink_code0 | at most 0.1 uA | 0.0014 | 0.00003 | 0.029 | met |
-| sink_code1023 | 5.5 to 8 uA | 6.67 | 6.05 | 7.34 | met |
-| dac_step, 30 samples at tt | 0 to 2 LSB | 0.09 to 1.56 | - | - | met |
-| droop_offset, droop_gain | at most 2 mV | - | - | 0.24, 0.62 | met |
-| input_stability | at least 45 deg | 66.5 | 72.7 | 62.4 | met |
-| sink_stability | at least 45 deg | 71.9 | 74.1 | 69.1 | met |
-| ctia_stability | at least 45 deg | 98.0 | 105.5 | 101.5 | met |
-| bias_startup | at most 20 us | 10.9 | 14.3 | 9.5 | met |
+| function_typical, reading at 1.00 uA | 675 to 825 counts | 750 | - | - | met |
+| function, read-out errors | 0 | 0 | stops with timestep too small | stops with timestep too small | open at ss_cold and ff_hot |
+| core_linearity (own row) | at most 1.0% | 0.11% | 0.16% | 0.19% | met |
+| core_delay (own row) | at most 3 ns | 3.11 ns | 3.78 ns | 2.46 ns | open at tt and ss_cold |
+| bias_ripple_vbp, bias_ripple_vbn (own rows) | at most 1 mV | 0.35, 0.25 mV | 0.29, 0.21 mV | 0.38, 0.27 mV | met |
+| sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
+| sink_code1023 | 5.5 to 8 uA | 7.04 uA | 6.41 uA | 7.72 uA | met |
+| sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | 0.0011 uA; 6.77 to 7.29 uA | 0.00003 uA; 6.16 to 6.65 uA | - | met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.41 to 1.53 LSB | - | - | met |
+| dac_step_corners (own row) | 0 to 2 LSB | - | -13.8 LSB (offset hold) | 1.14 LSB | open at ss_cold |
+| droop_offset, droop_gain | at most 2 mV | - | - | 0.24, 1.12 mV | met |
+| input_stability | at least 45 deg | 67.5 | 74.4 | 63.1 | met |
+| sink_stability | at least 45 deg | 71.0 | 73.9 | 68.1 | met |
+| ctia_stability | at least 45 deg | 97.8 | 101.7 | 103.7 | met |
+| bias_startup | at most 20 us | 11.5 us | 15.0 us | 9.6 us | met |
+| power | at most 10 uW | 11.46 uW | - | - | open |
+| switching_energy (own row) | at most 100 fJ | 253 fJ | - | - | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
-| linearity | at most 3% | - | - | - | open, no frame fits the CI time yet |
-| input_capacitance | at most 1% | - | - | - | open, no frame fits the CI time yet |
-| power | at most 10 uW | - | - | - | open, the deck stops at 6.2 us |
+| linearity, input_capacitance | 3%, 1% | - | - | - | open, benches outside CI not run yet on this circuit |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-The frame bench also prints the drift of the sink current during communication, 51 nA at tt
-and 43 nA at ff_hot against a 25 nA budget, and the CPU time per count, 5.7 s at tt. The
-frame at ff_hot reads 291 because the nominal offset word is centred at tt; the corners are
-trimmed by the offset word, which the trim search will choose. The over-trim recovery of
-the input block takes 9.1, 12.5 and 6.9 us (goal 10 us). `make mc` has not been run.
+The core bench runs the integrator core with the real bias, input block and sink at 44 nA,
+144 nA, 1.04 uA and 1.42 uA net, and its charge per count is flat within 0.9% from
+44 nA to 1.42 uA at every corner. M5 keeps at least 0.35 V at ss_cold of source-drain voltage at
+1.42 uA. The frame bench prints the largest excursion of the sink current during
+communication, 4.2 nA at tt against the plan's 25 nA, and the CPU time, 5.1 s a count at tt
+while CI ran other benches beside it (3.9 s on a quieter machine). The
+power figure is the frame average of three parts: 9.68 uW in acquisition at full count with the logic in d_cosim, 1.87 uW for the logic alone as kit gates, and 9.36 uW through a communication phase with the logic as kit gates. The noise bench estimates
+2.7 and 2.8 counts rms at 100 nA and 1.00 uA at tt from .noise and the kTC terms, most of it the
+flicker noise of the sink amplifier's input device (runs/noise.txt, 2.4 to 3.2 counts over the
+corners). Over-trim recovery takes 9.27, 12.85 and
+7.14 us against the plan's 10 us (stability bench). The acquisition slice agrees with
+reltol 1e-5 within 0.02% of the pulse period at every corner (runs/solver.txt). `make mc` and the benches of
+benches/long.toml have not been run on this circuit.
 
 ## Use
 
