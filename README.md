@@ -55,7 +55,8 @@ that pixel blocks drive.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. The rows are from `runs/test.txt`, the table of a
-`make test` run of this commit on a clean clone; the other figures name their run. No figure
+`make test` run on a clean clone of commit 23154e6, from which this commit differs only in
+documents and records; the other figures name their run. No figure
 comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -83,10 +84,10 @@ comes from the model or from an extracted layout yet.
 
 The core bench runs the integrator core with the real bias, input block and sink at 44 nA,
 144 nA, 1.04 uA and 1.42 uA net, and its charge per count is flat within 0.9% from
-44 nA to 1.42 uA at every corner. M5 keeps at least 0.35 V at ss_cold of source-drain voltage at
-1.42 uA. The frame bench prints the largest excursion of the sink current during
+44 nA to 1.42 uA at every corner. M5 keeps at least 0.35 V of source-drain voltage at 1.42 uA, at
+ss_cold. The frame bench prints the largest excursion of the sink current during
 communication, 4.2 nA at tt against the plan's 25 nA, and the CPU time, 5.1 s a count at tt
-while CI ran other benches beside it (3.9 s on a quieter machine). The
+while CI ran other benches beside it. The
 power figure is the frame average of three parts: 9.68 uW in acquisition at full count with the logic in d_cosim, 1.87 uW for the logic alone as kit gates, and 9.36 uW through a communication phase with the logic as kit gates. The noise bench estimates
 2.7 and 2.8 counts rms at 100 nA and 1.00 uA at tt from .noise and the kTC terms, most of it the
 flicker noise of the sink amplifier's input device (runs/noise.txt, 2.4 to 3.2 counts over the
