@@ -24,22 +24,23 @@ STEP = 2e-9
 FALLBACK_STEP = 1.5e-9
 
 
-def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP):
+def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP, state=None):
     """The pixel with the detector, references and control waveforms of one frame, started
-    from its reset state. The signal joins the dark current at signal_start."""
+    from its reset state, which is found here unless state gives it. The signal joins the dark
+    current at signal_start."""
     if signal_start > 0:
         detector = f"idet vdet det pwl(0 {dark:.6e} {signal_start:.6e} {dark:.6e} {signal_start + 1e-6:.6e} {dark + signal:.6e})"
     else:
         detector = f"idet vdet det {dark + signal:.6e}"
-    start = reset_state(os.path.join(folder, "reset_state"), schedule.offset_word, schedule.gain_word,
-                        dark + (signal if signal_start <= 0 else 0.0), cdet)
+    if state is None:
+        state = initial_state(folder, schedule, signal, cdet, signal_start, dark)
     return "\n".join([
         f"* frame at {signal:g} A, {cdet:g} F",
         *pixel_lines(logic_view(folder)),
         detector,
         f"cdet det vdet {cdet:.6e}",
         *deck_lines(schedule),
-        *start,
+        *state,
         ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".control",
         f"tran 10n {schedule.stop:.6e} 0 {step:g}",
@@ -52,6 +53,14 @@ def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP)
 
 POWER_RAMP = 5e-6
 POWER_UP = 150e-6
+
+
+def initial_state(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK):
+    """The reset state of a frame, with the detector current it has at the start."""
+    return reset_state(os.path.join(folder, "reset_state"), schedule.offset_word, schedule.gain_word,
+                       dark + (signal if signal_start <= 0 else 0.0), cdet)
+
+
 RESET_VIEW = [".subckt pixel_logic_view vdd vss pulse clk count count_late ninit qin qout full",
               "rqout qout vss 1k", "rfull full vss 1k", "cpulse pulse vss 2f", "clate count_late vss 2f",
               ".ends pixel_logic_view"]
@@ -195,10 +204,12 @@ def readings(runs, fallback=False):
     started = {}
     for name, (schedule, signal, cdet, signal_start) in runs.items():
         steps = (STEP, FALLBACK_STEP) if fallback else (STEP,)
+        state = initial_state(run_folder(name), schedule, signal, cdet, signal_start)
         started[name] = []
         for step in steps:
             folder = run_folder(name if step == STEP else f"{name}_fallback")
-            started[name].append((folder, step, start(folder, deck(folder, schedule, signal, cdet, signal_start, step=step))))
+            text = deck(folder, schedule, signal, cdet, signal_start, step=step, state=state)
+            started[name].append((folder, step, start(folder, text)))
     found = {}
     for name, attempts in started.items():
         for index, (folder, step, process) in enumerate(attempts):
@@ -296,22 +307,22 @@ def linearity_figures(dark, low, high, acquisition):
 
 
 DARK_CONFIRM = (8, 64)
-SIGNAL_LEAD = 10e-6
+SIGNAL_SETTLE = 10e-6
 PHASES = ("offset", "gain")
 
 
 def linearity(offset_word, acquisition=96e-6):
     """Dark, 100 nA and 1.00 uA readings in each refresh phase: the measured acquisition
     follows the refresh of one hold and comes one frame after the refresh of the other. The
-    first acquisition sees the signal only over its last SIGNAL_LEAD, so that det has settled
+    first acquisition sees the signal only over its last SIGNAL_SETTLE, so that det has settled
     at the signal before the measured frame."""
     offset_word = offset_word if offset_word is not None else dark_code()
     runs = {}
     for phase in PHASES:
         schedule = Schedule(offset_word, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
-        lead = schedule.first_count[1] - SIGNAL_LEAD
+        onset = schedule.first_count[1] - SIGNAL_SETTLE
         for name, signal in (("dark", 0.0), ("signal_100n", 100e-9), ("signal_1u", 1e-6)):
-            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, lead)
+            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, onset)
     return {"offset_word": offset_word, **phase_figures(readings(runs), acquisition)}
 
 

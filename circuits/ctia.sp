@@ -16,13 +16,13 @@ xrload vbp loadbias vss rppd w=0.5u l=300u b=13
 xcload loadbias vdd cap_cmim w=10u l=10u
 
 * integration capacitor and time advance
-* cint and clead together hold 190 fF, which gives about 133 fC a count at gain code 226.
-* clead charges through rlead, so vint runs rlead clead^2 / 190 fF (about 5 ns) ahead of
+* cint and cadvance together hold 190 fF, which gives about 133 fC a count at gain code 226.
+* cadvance charges through radvance, so vint runs radvance cadvance^2 / 190 fF (about 5 ns) ahead of
 * the charge on sum; that cancels the comparator delay and the auto-zero level shift,
 * and tracks the load current, which is set by an rppd too
 xcint vint sum cap_cmim w=9.3u l=9.3u
-xclead lead sum cap_cmim w=6.3u l=6.3u
-xrlead vint lead vss rppd w=0.5u l=100u b=4
+xcadvance advance sum cap_cmim w=6.3u l=6.3u
+xradvance vint advance vss rppd w=0.5u l=100u b=4
 
 * input charge store behind m5 while s_in is open
 * 100 fF keeps the hold node within about 0.11 V over an 8 ns pulse at 1.4 uA
@@ -39,8 +39,8 @@ xmintp vint s_az drain vdd sg13_lv_pmos w=1u l=0.13u
 * s_rst: out plate (vint) to vrefh, closed while s_int is low
 * 2 um keeps the out plate time constant under 1 ns against cint
 xmrst vint s_int vrefh vdd sg13_lv_pmos w=2u l=0.13u
-* lead is reset with vint, or clead would carry part of the last count into the next
-xmrstl lead s_int vrefh vdd sg13_lv_pmos w=0.5u l=0.13u
+* advance is reset with vint, or cadvance would carry part of the last count into the next
+xmrsta advance s_int vrefh vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * s_az: drain to gate of m1, with a half-size dummy on sum
 * s_az falls slowly, so the nmos opens near 0.85 V, well before the pmos of s_int closes

@@ -128,7 +128,7 @@ frame deck's solver statistics.
        comparator's 38 mV late trip, so its linearity was -5.3% at tt before quantisation.
      - serious
      - The comparator feeds twice its vint-side current back into its tail, up to 800 nA,
-       and a lead network across Cint advances vint by about 5 ns.
+       and an advance network across Cint moves vint by about 5 ns.
      - core bench, rows core_linearity and core_delay at every corner
    * - F2
      - Every count kicked vbp by 14 to 17 mV, and the communication drift was read
@@ -248,5 +248,5 @@ Review of the revised budgets
      - An rppd with a cmim across it into a bare gate delays the trip instead of advancing
        it.
      - minor
-     - The lead network is a cmim with an rppd in series across Cint, reset with vint.
+     - The advance network is a cmim with an rppd in series across Cint, reset with vint.
      - core bench

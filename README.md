@@ -11,9 +11,9 @@ same register that shifts the count out.
 ```
   vdet --[detector]--+-- det --[input_rgc: M5]-- hold --S_in--+-- sum
                      |                                        |
-  ofs_gate --[dark_sink]                      vrefh --S_rst--+--[Cint]-----------+
-                                                             +--[rlead]--[clead]-+
-                                                             |                   |
+  ofs_gate --[dark_sink]                      vrefh --S_rst--+--[Cint]---------------+
+                                                             +-[radvance]-[cadvance]-+
+                                                             |                       |
                                                             vint --S_int-- [ctia: M1, S_az]
                                                              |
   gain_gate -------------------------------------[comparator]-- cmp --[reset_path]-- pulse --[pixel_logic]-- qout
@@ -28,7 +28,7 @@ Whole-pixel decks run the logic as an Icarus model in XSPICE d_cosim, with the k
 cells as transistors on the pins that pixel blocks drive. The power bench also runs the
 logic as the kit gates that Yosys maps it to. Both views are built by make from the RTL.
 
-The lead network of rlead and clead across Cint makes vint run about 5 ns ahead of the
+The advance network of radvance and cadvance across Cint makes vint run about 5 ns ahead of the
 charge on sum, which cancels the comparator's detection delay and the auto-zero level shift
 of each count, so the charge per count stays flat from 44 nA to 1.42 uA. Frame decks start
 from the last point of a power-up run in the reset state, because the whole pixel with the
@@ -43,7 +43,7 @@ logic in d_cosim finds no operating point of its own at ss_cold.
 | dark_sink | circuits/dark_sink.sp | cascoded NMOS sink whose current is the offset level over an rppd, with about -31 mV built into its amplifier |
 | trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion |
 | dac_caps | circuits/dac_caps.sp | Cs, Cofs and Cgain, 1.5 pF each |
-| ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int, S_rst and S_az, and a lead network across Cint that advances vint by about 5 ns |
+| ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int, S_rst and S_az, and an advance network across Cint that advances vint by about 5 ns |
 | comparator | circuits/comparator.sp | comparator of vint against the gain level, whose tail is boosted by twice its vint-side current during a decision |
 | reset_path | circuits/reset_path.sp | pulse one-shot, blanking, three switch drive nodes, count_late |
 | pixel_logic | rtl/pixel_logic.sv | ripple counter in acquisition, shift register in communication |
