@@ -55,8 +55,8 @@ that pixel blocks drive.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. The rows are from `runs/test.txt`, the table of a
-`make test` run on a clean clone of commit 23154e6, from which this commit differs only in
-documents and records; the other figures name their run. No figure
+`make test` run on a clean clone of commit 23154e6, from which this commit differs in
+documents, records, device names and one shared power-up run of the frame bench; the other figures name their run. No figure
 comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
