@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from time import sleep
 
 import numpy as np
 
@@ -21,10 +22,33 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 
 
 STEP = 2e-9
-FALLBACK_STEP = 1.5e-9
+
+# Solver of the whole-pixel decks (doc/failures/frame_timestep.md, runs/solver.txt). KLU as the
+# linear solver and trtol 7, which xtrtol keeps with the logic's XSPICE devices. The step guard
+# is a capacitor on a node of its own, driven by a source that reads the reset path's timing
+# node and the comparator output and draws no current from them: its charge bends where either
+# passes mid-supply, so the step is short when a pulse ends or a decision is made and never
+# jumps across one. A step that jumped across one failed to converge, and the run then stopped
+# with timestep too small.
+# The guard makes a stop rare, not impossible: a frame at tt still stopped once after 605
+# counts, so the frame bench runs a second copy with trtol 1, whose steps are shorter, beside
+# the first and takes the first that reaches the read-out.
+TRTOL = 7
+FALLBACK_TRTOL = 1
 
 
-def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP, state=None):
+def solver_lines(trtol=TRTOL):
+    return [
+        f".option klu trtol={trtol}",
+        "bguard guard 0 v = tanh((v(xpix.xreset.width)-{vdd/2})/0.1) + tanh((v(xpix.cmp)-{vdd/2})/0.1)",
+        "cguard guard 0 30p",
+    ]
+
+
+SOLVER_CONTROL = [f"set xtrtol={TRTOL}"]
+
+
+def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP, state=None, trtol=TRTOL):
     """The pixel with the detector, references and control waveforms of one frame, started
     from its reset state, which is found here unless state gives it. The signal joins the dark
     current at signal_start."""
@@ -41,8 +65,10 @@ def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP,
         f"cdet det vdet {cdet:.6e}",
         *deck_lines(schedule),
         *state,
+        *solver_lines(trtol),
         ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".control",
+        *SOLVER_CONTROL,
         f"tran 10n {schedule.stop:.6e} 0 {step:g}",
         "rusage time",
         "wrdata frame.txt v(qout) v(xpix.pulse) v(xpix.xsink.src)",
@@ -197,37 +223,49 @@ def simulate(folder, text):
 
 def readings(runs, fallback=False):
     """Run the frames of one bench side by side and return the figures of each by name.
-    runs maps a name to (schedule, signal, cdet, signal_start). With fallback, each frame
-    also runs with the smaller step limit FALLBACK_STEP, because a frame can stop with
-    "timestep too small" deep into its acquisition; the figures come from the run with the
-    normal step limit when it finishes, and the other one is then stopped."""
+    runs maps a name to (schedule, signal, cdet, signal_start). With fallback, each frame also
+    runs with FALLBACK_TRTOL beside the first, and the figures come from the first run that
+    reaches the read-out; the other one is then stopped."""
     started = {}
     for name, (schedule, signal, cdet, signal_start) in runs.items():
-        steps = (STEP, FALLBACK_STEP) if fallback else (STEP,)
         state = initial_state(run_folder(name), schedule, signal, cdet, signal_start)
         started[name] = []
-        for step in steps:
-            folder = run_folder(name if step == STEP else f"{name}_fallback")
-            text = deck(folder, schedule, signal, cdet, signal_start, step=step, state=state)
-            started[name].append((folder, step, start(folder, text)))
+        for trtol in (TRTOL, FALLBACK_TRTOL) if fallback else (TRTOL,):
+            folder = run_folder(name if trtol == TRTOL else f"{name}_trtol{trtol}")
+            text = deck(folder, schedule, signal, cdet, signal_start, state=state, trtol=trtol)
+            started[name].append((folder, trtol, start(folder, text)))
     found = {}
     for name, attempts in started.items():
-        for index, (folder, step, process) in enumerate(attempts):
-            try:
-                finish(folder, process)
-            except RuntimeError:
-                if index + 1 == len(attempts):
-                    raise
-                continue
-            for _, _, other in attempts[index + 1:]:
-                other.kill()
-                other.wait()
-            break
+        folder, trtol = finish_first(attempts)
         time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
         found[name] = frame_post.figures(runs[name][0], time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
         found[name]["cpu_s"] = frame_post.cpu_seconds(os.path.join(folder, "run.log"))
-        found[name]["step_limit_ns"] = step * 1e9
+        found[name]["trtol"] = trtol
     return found
+
+
+def finish_first(attempts):
+    """The folder and trtol of the first of the runs that finishes without an error; the runs
+    still going are stopped. All failing fails."""
+    waiting = list(attempts)
+    while waiting:
+        for index, (folder, trtol, process) in enumerate(waiting):
+            if process.poll() is None:
+                continue
+            del waiting[index]
+            try:
+                finish(folder, process)
+            except RuntimeError:
+                if not waiting:
+                    raise
+                break
+            for _, _, other in waiting:
+                other.kill()
+                other.wait()
+            return folder, trtol
+        else:
+            sleep(5)
+    raise RuntimeError("no run was started")
 
 
 def percent_error(value, reference):

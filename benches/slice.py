@@ -1,5 +1,6 @@
 """Pulse period over a 3 us acquisition slice of the whole pixel at the frame decks'
-solver settings and at reltol 1e-5, side by side, and the CPU time per pulse of the first."""
+solver settings and at reltol 1e-5 with trtol 1, side by side, and the CPU time per pulse of
+the first. Both keep the frame decks' linear solver and step guard, which only shorten steps."""
 
 import os
 import sys
@@ -23,9 +24,11 @@ def slice_deck(folder, offset_word, reltol=None):
         f"idet vdet det {frames.DARK + SIGNAL:.6e}", "cdet det vdet 15p",
         *power.idle_controls(),
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + SIGNAL, 15e-12),
+        *frames.solver_lines(),
         ".save v(xpix.pulse)",
         ".control",
-        *([f"option reltol={reltol:g}"] if reltol else []),
+        *frames.SOLVER_CONTROL,
+        *([f"option reltol={reltol:g} trtol=1"] if reltol else []),
         "tran 10n 3.2u 0 2n",
         "wrdata slice.txt v(xpix.pulse)",
         "rusage all",

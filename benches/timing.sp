@@ -22,7 +22,9 @@ cs_int s_int 0 6f
 cs_az s_az 0 3f
 
 .tran 5n 6u
-.meas tran width trig v(pulse) val={vdd/2} rise=5 targ v(pulse) val={vdd/2} fall=5
+* edges are counted from 150 ns, after count has risen, so that a latch that the operating
+* point leaves set (its pulse ends when count rises) is not taken for a comparator pulse
+.meas tran width trig v(pulse) val={vdd/2} rise=4 td=150n targ v(pulse) val={vdd/2} fall=4 td=150n
 .meas tran late_rise trig v(count) val={vdd/2} rise=1 targ v(count_late) val={vdd/2} rise=1
 .meas tran late_fall trig v(count) val={vdd/2} fall=1 targ v(count_late) val={vdd/2} fall=1
 .meas tran width_ns param='width*1e9'

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -131,3 +132,30 @@ def test_nodes_kept_for_the_frame():
     assert not frames.keep_node("n.xpix.xcmp.xmda.nsg13_lv_nmos#gp")
     assert not frames.keep_node("count_source")
     assert not frames.keep_node("vdd")
+
+
+def _run(tmp_path, name, log, command):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    return str(folder), subprocess.Popen(command)
+
+
+def test_first_finished_run_is_taken_and_the_other_stopped(tmp_path):
+    slow, slow_process = _run(tmp_path, "slow", "done\n", ["sleep", "30"])
+    quick, quick_process = _run(tmp_path, "quick", "done\n", ["true"])
+    assert frames.finish_first([(slow, 7, slow_process), (quick, 1, quick_process)]) == (quick, 1)
+    assert slow_process.poll() is not None
+
+
+def test_a_stopped_run_gives_way_to_the_other(tmp_path):
+    stopped, stopped_process = _run(tmp_path, "stopped", "doAnalyses: TRAN:  Timestep too small\n", ["true"])
+    later, later_process = _run(tmp_path, "later", "done\n", ["sleep", "1"])
+    assert frames.finish_first([(stopped, 7, stopped_process), (later, 1, later_process)]) == (later, 1)
+
+
+def test_all_runs_stopped_fails(tmp_path):
+    first, first_process = _run(tmp_path, "first", "Timestep too small\n", ["true"])
+    second, second_process = _run(tmp_path, "second", "done\n", ["false"])
+    with pytest.raises(RuntimeError):
+        frames.finish_first([(first, 7, first_process), (second, 1, second_process)])

@@ -33,6 +33,8 @@ See doc/failures/frame_run_time.md for the measurements behind each row.
 | 2 | reset path as chains of early and late gates | 1990 iterations a pulse, dropped |
 | 3 | switch drive from one skewed nor, bench-driven logic pins as wire loads | 1875 iterations a pulse, 4.5 s a pulse on the slice bench at tt |
 | 4 | solver settings (reltol 1e-3, trap, xtrtol 7, step limits) | rejected: 3.4% period error, failed runs, or under 5% fewer iterations |
+| 5 | trtol 7 kept through xtrtol (the configuration's own trtol=1 had kept the earlier xtrtol test from acting), KLU, reltol 3e-4 and 1e-3 | trtol 7 and KLU 23% fewer iterations within 0.04% of the period, but frames stopped within 30 us; reltol 3e-4 and 1e-3 0.72% and 0.77% short, rejected |
+| 6 | step guard at pulse ends and decisions with trtol 7 and KLU (kept, doc/failures/frame_timestep.md) | 1630 iterations a pulse against 1750, 3.7 s a pulse on the slice bench at tt beside three frames |
 
 ## power and switching_energy (at most 10 uW, and the plan's 100 fJ a count)
 

@@ -26,9 +26,22 @@ Solver settings were measured against reltol 1e-5 on the same slice (runs/solver
 | gear, reltol 1e-3 | 0.69 | stopped with timestep too small |
 | gear, reltol 1e-3, 10 ns step limit | 0.58 | 3.4% short |
 | trap, reltol 1e-3 | | "time reversal" errors from the Icarus shim void the run |
-| gear with xtrtol 7 | 1.00 | no change, the step is not set by truncation error |
+| gear with xtrtol 7 | 1.00 | no change, because the configuration set trtol=1 itself, so there was nothing for xtrtol to keep |
 | gear with a 4 ns or 10 ns step limit | 0.97, 0.95 | kept at 2 ns for the comparator decisions |
 | logic as kit gates instead of d_cosim | 1.36 with 400 more devices | XSPICE does not cause the rejected points |
+
+A later round on the same slice, with the frame decks' present solver (doc/failures/frame_timestep.md):
+
+| Setting | Iterations | Period against reltol 1e-5 |
+|---|---|---|
+| gear, reltol 1e-4, trtol 7 kept through xtrtol, KLU | 0.77 | within 0.04% at every corner |
+| the same with reltol 3e-4 | 0.57 | 0.07% short at tt, 0.72% short at ff_hot: rejected |
+| the same with reltol 1e-3 | 0.30 | 0.77% short at tt: rejected |
+| trtol 7 and KLU with the step guard (kept) | 0.93 | within 0.02% (runs/solver.txt) |
+
+trtol 7 alone would save a quarter of the iterations, but without the guard the frames stopped
+within 30 us; the guard spends most of that saving again on short steps at each pulse end and
+decision.
 
 The 15 minute budget is not met, and the frame bench's cpu_s_per_pulse shows the figure.
 The linearity and input capacitance benches, which need several frames a corner, run outside
