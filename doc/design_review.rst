@@ -187,8 +187,11 @@ frame deck's solver statistics.
      - The whole pixel found no operating point at ss_cold.
      - serious
      - Frame decks start from the last point of a power-up run in the reset state, which
-       holds every node for the operating point.
-     - frame bench at ss_cold
+       holds every node for the operating point. The long frames at ss_cold and ff_hot then
+       stopped with timestep too small at pulse ends and decisions; the frame decks now use
+       KLU and a step guard, and a second copy at trtol 1 runs beside each frame
+       (doc/failures/frame_timestep.md).
+     - frame bench at every corner
    * - F11
      - The multi-frame benches were stopped by a 5 minute limit, and the frame's limit was
        tight for a slower host.

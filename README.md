@@ -55,14 +55,14 @@ that pixel blocks drive.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. The rows are from `runs/test.txt`, the table of a
-`make test` run on a clean clone of commit 23154e6, from which this commit differs in
-documents, records, device names and one shared power-up run of the frame bench; the other figures name their run. No figure
-comes from the model or from an extracted layout yet.
+`make test` run on a clean clone of commit 8262fdf, from which this commit differs in
+documents, records, reasons in signoff/pending and the frame bench's time limit; the other
+figures name their run. No figure comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, reading at 1.00 uA | 675 to 825 counts | 750 | - | - | met |
-| function, read-out errors | 0 | 0 | stops with timestep too small | stops with timestep too small | open at ss_cold and ff_hot |
+| function, read-out errors | 0 | 0 | 0 (832 counts) | 0 (857 counts) | met |
 | core_linearity (own row) | at most 1.0% | 0.11% | 0.16% | 0.19% | met |
 | core_delay (own row) | at most 3 ns | 3.11 ns | 3.78 ns | 2.46 ns | open at tt and ss_cold |
 | bias_ripple_vbp, bias_ripple_vbn (own rows) | at most 1 mV | 0.35, 0.25 mV | 0.29, 0.21 mV | 0.38, 0.27 mV | met |
@@ -86,14 +86,18 @@ The core bench runs the integrator core with the real bias, input block and sink
 144 nA, 1.04 uA and 1.42 uA net, and its charge per count is flat within 0.9% from
 44 nA to 1.42 uA at every corner. M5 keeps at least 0.35 V of source-drain voltage at 1.42 uA, at
 ss_cold. The frame bench prints the largest excursion of the sink current during
-communication, 4.2 nA at tt against the plan's 25 nA, and the CPU time, 5.1 s a count at tt
-while CI ran other benches beside it. The
+communication, 4.1, 70.4 and 5.8 nA at tt, ss_cold and ff_hot against the plan's 25 nA
+(doc/failures/sink_comm_drift_ss_cold.md), and the CPU time: 3.3 s a count at ss_cold and
+ff_hot on an idle machine, 4.6 to 7.3 s in CI. Each frame runs as two copies side by side,
+at trtol 7 and at trtol 1, with KLU and a step guard at pulse ends and decisions, and the first
+to reach the read-out gives the figures (doc/failures/frame_timestep.md); at tt that was the
+copy at trtol 1, because the other stopped at 83.9 us. The
 power figure is the frame average of three parts: 9.68 uW in acquisition at full count with the logic in d_cosim, 1.87 uW for the logic alone as kit gates, and 9.36 uW through a communication phase with the logic as kit gates. The noise bench estimates
 2.7 and 2.8 counts rms at 100 nA and 1.00 uA at tt from .noise and the kTC terms, most of it the
 flicker noise of the sink amplifier's input device (runs/noise.txt, 2.4 to 3.2 counts over the
 corners). Over-trim recovery takes 9.27, 12.85 and
 7.14 us against the plan's 10 us (stability bench). The acquisition slice agrees with
-reltol 1e-5 within 0.02% of the pulse period at every corner (runs/solver.txt). `make mc` and the benches of
+reltol 1e-5 within 0.022% of the pulse period at every corner (runs/solver.txt). `make mc` and the benches of
 benches/long.toml have not been run on this circuit.
 
 ## Use

@@ -54,8 +54,14 @@ them. Its charge bends where either passes mid-supply, so the step is short at t
 pulse and at a decision and never jumps across one. The slice bench runs the same guard and
 solver at reltol 1e-5 and trtol 1 as its reference (runs/solver.txt).
 
-The fallback run with a 1.5 ns step limit beside each frame is dropped; it doubled the CPU of
-a frame and stopped as well.
+The guard makes a stop rare, not impossible: on the idle machine the frames at ss_cold and
+ff_hot ran to the read-out (832 and 857 counts, 0 read-out errors), and the frame at tt stopped
+at 83.9 us, 7.85 ns after a pulse rose, after 605 counts. The frame bench therefore runs a
+second copy of each frame at trtol 1 beside the first, in place of the earlier copy with a
+1.5 ns step limit, and takes the first that reaches the read-out. In the clean-clone CI run
+(runs/test.txt) the copy at trtol 1 gave the reading at tt, 750 counts with 0 read-out errors,
+and the copies at trtol 7 those at ss_cold and ff_hot; the stop at tt repeated at the same
+instant, so the frames are deterministic.
 
 KLU is not used by the other benches: the stability bench's AC analysis did not finish with it
 in 15 minutes, against seconds with Sparse.
