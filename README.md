@@ -87,7 +87,7 @@ The core bench runs the integrator core with the real bias, input block and sink
 44 nA to 1.42 uA at every corner. M5 keeps at least 0.35 V of source-drain voltage at 1.42 uA, at
 ss_cold. The frame bench prints the largest excursion of the sink current during
 communication, 4.1, 70.4 and 5.8 nA at tt, ss_cold and ff_hot against the plan's 25 nA
-(doc/failures/sink_comm_drift_ss_cold.md), and the CPU time: 3.3 s a count at ss_cold and
+(at ss_cold the sink still settling from the first refresh after power-up, doc/failures/sink_comm_drift_ss_cold.md), and the CPU time: 3.3 s a count at ss_cold and
 ff_hot on an idle machine, 4.6 to 7.3 s in CI. Each frame runs as two copies side by side,
 at trtol 7 and at trtol 1, with KLU and a step guard at pulse ends and decisions, and the first
 to reach the read-out gives the figures (doc/failures/frame_timestep.md); at tt that was the

@@ -6,18 +6,32 @@ during communication B against its mean over the last stretch of the first acqui
 
 | Corner | Excursion | Plan budget |
 |---|---|---|
-| tt | 4.2 nA (runs/test.txt) | 25 nA |
+| tt | 4.1 nA (runs/test.txt) | 25 nA |
 | ss_cold | -70.4 nA | 25 nA |
 | ff_hot | 5.8 nA | 25 nA |
 
-Read from the sink's source node in the saved frame at ss_cold, the current is already
-22.8 nA low at the moment count falls, reaches -60 nA 0.7 us later and then stays between
--69 and -70.4 nA to the end of the phase. It is a step between the acquisition and
-communication states, not a glitch of the serial load or of the share, which come later in
-the phase.
+Read from the sink's source node over the whole saved frame at ss_cold (the frame bench
+run on an idle machine with the deck that CI ran) against its level at 20 us:
 
-Cause not established yet. The change at count falling is the integrator going into its
-reset state with S_in closed, which moves the voltage that det settles at; the sink's output
-conductance at ss_cold, where its cascode has the least headroom, would turn that into a
-current step. The next run is the sink bench with det stepped by the difference between the
-two states, at ss_cold. The item stands as sink-comm-drift in signoff/pending.
+| Time | Phase | Sink current against its level at 20 us |
+|---|---|---|
+| 1.0 to 3.3 us | communication A, offset hold still at its power-up level | +274 nA |
+| 3.8 us | first acquisition, after the refresh | +156 nA |
+| 4.3 us | count falls, communication B begins | +50 nA |
+| 5.0 us | communication B | +11.5 nA |
+| 6.0 to 100 us | communication B and the measured acquisition | within 2 nA |
+
+At tt and ff_hot the same reading stays within 7 nA throughout.
+
+Cause: the figure is the sink still settling from the first offset refresh after power-up, not
+a drift that communication causes. The refresh in communication A moves the offset hold from
+its power-up level, and the sink loop at ss_cold needs about 1.5 us to follow; the frame's
+first acquisition lasts 1 us, so the level taken as settled before count falls is itself
+50 nA off, and the excursion in communication B is the rest of the settling. A 2.2 us slice
+at ss_cold from the same reset state with count falling and no refresh moved the sink by
+under 3 nA (scratch deck beside the slice bench, outside the project).
+
+Fix, not made yet: the frame bench needs a reference that has settled, a first acquisition
+long enough for the sink at ss_cold, or the excursion read in a later communication. The
+figure stays as printed, and the item stays as sink-comm-drift in signoff/pending, until the
+bench is changed and run again.
