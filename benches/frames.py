@@ -48,7 +48,7 @@ def solver_lines(trtol=TRTOL):
 SOLVER_CONTROL = [f"set xtrtol={TRTOL}"]
 
 
-def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP, state=None, trtol=TRTOL):
+def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, state=None, trtol=TRTOL):
     """The pixel with the detector, references and control waveforms of one frame, started
     from its reset state, which is found here unless state gives it. The signal joins the dark
     current at signal_start."""
@@ -69,7 +69,7 @@ def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, step=STEP,
         ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".control",
         *SOLVER_CONTROL,
-        f"tran 10n {schedule.stop:.6e} 0 {step:g}",
+        f"tran 10n {schedule.stop:.6e} 0 {STEP:g}",
         "rusage time",
         "wrdata frame.txt v(qout) v(xpix.pulse) v(xpix.xsink.src)",
         ".endc",
@@ -249,22 +249,22 @@ def finish_first(attempts):
     still going are stopped. All failing fails."""
     waiting = list(attempts)
     while waiting:
-        for index, (folder, trtol, process) in enumerate(waiting):
-            if process.poll() is None:
-                continue
-            del waiting[index]
-            try:
-                finish(folder, process)
-            except RuntimeError:
-                if not waiting:
-                    raise
-                break
-            for _, _, other in waiting:
-                other.kill()
-                other.wait()
-            return folder, trtol
-        else:
+        ended = [attempt for attempt in waiting if attempt[2].poll() is not None]
+        if not ended:
             sleep(5)
+            continue
+        folder, trtol, process = ended[0]
+        waiting.remove(ended[0])
+        try:
+            finish(folder, process)
+        except RuntimeError:
+            if not waiting:
+                raise
+            continue
+        for _, _, other in waiting:
+            other.kill()
+            other.wait()
+        return folder, trtol
     raise RuntimeError("no run was started")
 
 
