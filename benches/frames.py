@@ -314,10 +314,17 @@ def code_for(level, current, wanted):
     return int(round(float(np.interp(wanted, current, level)) * 1024 / 0.5))
 
 
+# The first acquisition lasts 4 us so that the sink has settled from the offset refresh of
+# communication A before count falls: at ss_cold it needs about 2.7 us to come within 2 nA,
+# and the sink's excursion in communication B is read against that settled level.
+FRAME_FIRST_ACQUISITION = 4e-6
+
+
 def frame(offset_word):
     """One frame at 1.00 uA over the dark current, words loaded serially, count read out. The
     offset word is the dark code at the corner, which at tt is the nominal word."""
-    found = readings({"frame": (Schedule(offset_word, GAIN_WORD), 1e-6, 15e-12, 0.0)}, fallback=True)["frame"]
+    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=FRAME_FIRST_ACQUISITION)
+    found = readings({"frame": (schedule, 1e-6, 15e-12, 0.0)}, fallback=True)["frame"]
     return {"offset_word": offset_word, **found, "cpu_s_per_pulse": found["cpu_s"] / max(found["pulses"], 1)}
 
 

@@ -17,7 +17,9 @@ xone_on one_on one_off vdd vss trim_dac_inv
 * sample switches
 * cs is sampled on every phi1, with or without edac, because only the share switches reach the holds
 xlow cs low_on vrefl vss sg13_lv_nmos w=0.6u l=0.13u
-xone_n cs one_on one vss sg13_lv_nmos w=1u l=0.13u $ with the diffusion trim, sets the step from code 511 to 512
+* the long nmos has the lower threshold, so it still passes vrefo, 0.5 V, at 1.08 V and 0 C:
+* at 1u/0.13u cs reached only 0.475 V in the sample at ss_cold
+xone_n cs one_on one vss sg13_lv_nmos w=3u l=0.5u
 xone_p cs one_off one vdd sg13_lv_pmos w=2.4u l=0.13u $ cs ends phi1 within 0.02 mV of vrefo and 0.22 mV of vrefh at tt
 
 * share drive
@@ -43,24 +45,27 @@ xiso_on iso_on iso_off vrefh vss trim_dac_inv
 
 * share switch to the offset hold
 * hold-side pmos wells sit at vrefh, which cuts their junction leakage into the holds.
-* 0.3 and 0.6 um hold the share time constant near 8 ns at the 0.45 V gain level at tt
-xso_n cs share_ofs_on ofs_hold vss sg13_lv_nmos w=0.3u l=0.13u
+* the longer nmos has the lower threshold, so the share still ends near 0.5 V at ss_cold, where
+* 0.3u/0.13u left the hold 10 mV short in conversions that climb that high
+xso_n cs share_ofs_on ofs_hold vss sg13_lv_nmos w=0.45u l=0.25u
 xso_p cs share_ofs_full ofs_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.15u l=0.13u
+xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.225u l=0.25u
 xso_dp ofs_hold share_ofs_on ofs_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
 
 * share switch to the gain hold
 * the longer nmos has the lower threshold, so it still passes the 0.45 V gain level at ss_cold,
-* where the pmos is below threshold; 0.25 um keeps its leakage at ff_hot near 1 mV of droop
-xsg_n cs share_gain_on gain_hold vss sg13_lv_nmos w=0.45u l=0.25u
+* where the pmos is below threshold; 0.5u/0.35u holds the step at ss_cold above zero, against
+* more leakage at ff_hot
+xsg_n cs share_gain_on gain_hold vss sg13_lv_nmos w=0.5u l=0.35u
 xsg_p cs share_gain_off gain_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.225u l=0.25u
+xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.25u l=0.35u
 xsg_dp gain_hold share_gain_on gain_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
 
 * diffusion trim
-* each fF of junction that a hold carries beyond cs lowers the step by 0.34 LSB
-xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=0.45u l=0.13u
-xjg gain_hold vss gain_hold vss sg13_lv_nmos w=0.6u l=0.13u
+* each fF of junction that a hold carries beyond cs lowers the step by 0.34 LSB; each 0.1 um of
+* width here lowers it by about 0.06 LSB, and the widths balance the long xone_n on cs
+xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=1.2u l=0.13u
+xjg gain_hold vss gain_hold vss sg13_lv_nmos w=1.4u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
 xio_n ofs_hold iso_on ofs_gate vss sg13_lv_nmos w=0.3u l=0.13u

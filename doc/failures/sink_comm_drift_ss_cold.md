@@ -31,7 +31,8 @@ first acquisition lasts 1 us, so the level taken as settled before count falls i
 at ss_cold from the same reset state with count falling and no refresh moved the sink by
 under 3 nA (scratch deck beside the slice bench, outside the project).
 
-Fix, not made yet: the frame bench needs a reference that has settled, a first acquisition
-long enough for the sink at ss_cold, or the excursion read in a later communication. The
-figure stays as printed, and the item stays as sink-comm-drift in signoff/pending, until the
-bench is changed and run again.
+Fix: the frame bench's first acquisition is now 4 us (benches/frames.py), so count falls about
+4 us after the refresh of communication A, where the sink at ss_cold is within 2 nA of its
+final level, and the excursion in communication B is read against a level that has settled.
+This adds about 23 pulses to a frame at 1.00 uA. The figure stays listed as sink-comm-drift in
+signoff/pending until a frame run at every corner prints it.
