@@ -42,7 +42,7 @@ xinput vdd 0 det hold_in vbp vbn vbl input_rgc
 xsink vdd 0 det ofs_gate vbp vbn dark_sink
 xctia vdd 0 hold vint vrefh vbp s_in s_int s_az sum sum ctia
 xcmp vdd 0 vint gain cmp vbp comparator
-xreset vdd 0 cmp count full pulse count_late s_in s_int s_az reset_path
+xreset vdd 0 cmp count full pulse count_late s_in s_int s_az vbn reset_path
 
 * counter inputs and wire loads of the long nets
 cpulse pulse 0 5f

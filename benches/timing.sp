@@ -1,5 +1,6 @@
 reset path timing: pulse width and count_late delay
 
+.include ../circuits/ptat_bias.sp
 .include ../circuits/reset_path.sp
 
 vsupply vdd 0 {vdd}
@@ -12,7 +13,10 @@ rfull full_source full 100
 vcmp cmp_source 0 pulse(0 {vdd} 200n 1n 1n 3n 130n)
 rcmp cmp_source cmp 100
 
-xreset vdd 0 cmp count full pulse count_late s_in s_int s_az reset_path
+* the timing node's sink takes its current from the real bias
+xbias vdd 0 vbp vbn vbl ptat_bias
+xwbn vbn 0 cparasitic c=5f
+xreset vdd 0 cmp count full pulse count_late s_in s_int s_az vbn reset_path
 
 * logic and switch loads
 cpulse pulse 0 5f

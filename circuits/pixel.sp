@@ -15,7 +15,7 @@ xcaps cs ofs_hold gain_hold vss dac_caps
 * integrator, comparator and reset
 xctia vdd vss hold vint vrefh vbp s_in s_int s_az sum sum ctia
 xcmp vdd vss vint gain_gate cmp vbp comparator
-xreset vdd vss cmp count full pulse count_late s_in s_int s_az reset_path
+xreset vdd vss cmp count full pulse count_late s_in s_int s_az vbn reset_path
 
 * counter and shift register, as d_cosim or as kit gates
 xlogic vdd vss pulse clk count count_late ninit qin qout full pixel_logic_view

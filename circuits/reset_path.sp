@@ -29,7 +29,7 @@ xmpb n b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmpc y c n vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends rp_aoi21
 
-.subckt reset_path vdd vss cmp count full pulse count_late s_in s_int s_az
+.subckt reset_path vdd vss cmp count full pulse count_late s_in s_int s_az vbn
 
 * enable: acquisition and not full
 xcountb count countb vdd vss rp_inv
@@ -41,9 +41,16 @@ xset cmp enable q setb vdd vss rp_aoi21
 xq setb clear q vdd vss rp_nor2
 
 * pulse width
-* the long pull-down discharges the timing node in about 8 ns, and the pull-up restores it in
-* about 1 ns, which holds clear until setb is high, so the latch never sees a runt reset
-xmwn width q vss vss sg13_lv_nmos w=0.15u l=20u
+* while q is high a switched sink of about 600 nA from vbn discharges the timing node, which
+* reaches the clear inverter in about 8 ns; the pull-up restores it in about 1 ns once q falls,
+* which holds clear until setb is high, so the latch never sees a runt reset. A minimum switch
+* on q, where a 0.15u/20u timing device had put about 40 fF on q and bootstrapped the timing
+* node above the supply, which cost near 100 fJ a count.
+xmwn width q wsrc vss sg13_lv_nmos w=0.3u l=0.13u
+xmwb wsrc wbias vss vss sg13_lv_nmos w=2.5u l=2u $ two and a half vbn units
+* the filter keeps the step of wsrc at every pulse off the shared vbn line
+xrwb vbn wbias vss rppd w=0.5u l=300u b=13
+xcwb wbias vss cap_cmim w=8u l=8u
 xmwp width q vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xcw vss width vss vss sg13_lv_nmos w=0.5u l=1u
 * the long pull-down stack limits the crowbar current while the timing node falls slowly

@@ -174,7 +174,8 @@ frame deck's solver statistics.
      - The one-shot gave 24 to 28 ns, so M5 kept only about 0.14 V near full scale at
        ss_cold.
      - serious
-     - The one-shot gives 9.1, 12.3 and 7.4 ns at tt, ss_cold and ff_hot.
+     - The one-shot gives 9.4, 13.0 and 6.6 ns at tt, ss_cold and ff_hot (runs/timing.txt),
+       and M5 keeps 0.34 V at 1.42 uA at ss_cold on the core bench.
      - core bench (m5_vsd_min_mv); timing bench
    * - F9
      - A frame cost 5.7 CPU seconds a pulse and 70 minutes at tt.
