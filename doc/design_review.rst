@@ -156,7 +156,9 @@ frame deck's solver statistics.
      - Switching took 280 fJ a count, mostly crowbar current in slowly driven gates.
      - serious
      - The comparator output is a current-limited stage, the one-shot's slow node drives
-       a starved inverter, and the switch drive is three nodes.
+       a starved inverter, and the switch drive is three nodes. The one-shot's timing node
+       falls through a minimum switch into a filtered vbn sink in place of a 0.15u/20u
+       device on q: 218 fJ a count at tt (runs/test.txt), still above the plan's 100 fJ.
      - power bench, which prints its parts
    * - F6
      - input_rgc held 91 transistors in series stacks on vbn.
@@ -180,8 +182,11 @@ frame deck's solver statistics.
    * - F9
      - A frame cost 5.7 CPU seconds a pulse and 70 minutes at tt.
      - serious
-     - Fewer transistors and switching nodes a pulse. Looser solver settings were tried
-       and rejected, because they moved the period by up to 3.4%.
+     - Fewer transistors and switching nodes a pulse, and a one-shot whose timing node is
+       no longer driven above the supply. KLU, trtol 7 and a step guard agree with reltol
+       1e-5 within 0.022%; looser settings were tried and rejected, because they moved the
+       period by up to 3.4%. A frame at tt costs 2839 CPU s in CI (3.70 s a pulse), and CI
+       takes 53 minutes.
      - slice bench and runs/solver.txt; frame bench (cpu_s_per_pulse); the 15 minute budget
        is still missed and listed in signoff/pending
    * - F10

@@ -39,6 +39,15 @@ A later round on the same slice, with the frame decks' present solver (doc/failu
 | the same with reltol 1e-3 | 0.30 | 0.77% short at tt: rejected |
 | trtol 7 and KLU with the step guard (kept) | 0.93 | within 0.02% (runs/solver.txt) |
 
+A change of the circuit for its switching energy (doc/failures/oneshot_timing_device_energy.md)
+also shortened the pulse for the simulator: the one-shot's timing node had been bootstrapped
+above the supply by a 0.15u/20u device on q on every pulse. With a minimum switch into a
+filtered sink in its place, a 0.6 us acquisition deck at tt run side by side with the old
+circuit took 13% fewer Newton iterations and 11% less CPU, and the slice bench at tt gave
+2.57 s a pulse beside one other ngspice run (23 pulses, 30791 iterations, period within 0.001%
+of the reltol 1e-5 run). A pmos pair that made the decision regenerative stopped the core bench
+at ss_cold and was not kept.
+
 trtol 7 alone would save a quarter of the iterations, but without the guard the frames stopped
 within 30 us; the guard spends most of that saving again on short steps at each pulse end and
 decision.
