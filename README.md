@@ -79,7 +79,8 @@ comes from the model or from an extracted layout yet.
 | power | at most 10 uW | 11.11 uW | - | - | open |
 | switching_energy (own row) | at most 100 fJ | 218 fJ | - | - | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
-| linearity, input_capacitance | 3%, 1% | - | - | - | open, benches outside CI (runs/linearity.txt, runs/input-cap.txt) |
+| input_capacitance, outside CI (runs/input-cap.txt) | at most 1% | 0% (409 counts) | 0% (365 counts) | - (a frame stopped) | open at ff_hot |
+| linearity, outside CI (runs/linearity.txt) | at most 3% | - | - | - | open: frames stopped with timestep too small, no figure |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
 The core bench runs the integrator core with the real bias, input block and sink at 44 nA,

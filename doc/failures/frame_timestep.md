@@ -65,3 +65,27 @@ instant, so the frames are deterministic.
 
 KLU is not used by the other benches: the stability bench's AC analysis did not finish with it
 in 15 minutes, against seconds with Sparse.
+
+## The benches of several frames
+
+The first runs of make linearity and make input-cap on this circuit (commit 87068ac,
+runs/linearity.txt and runs/input-cap.txt), 24 frames run side by side without second copies,
+showed that the guard does not make a stop rare enough for benches of many frames:
+
+| Frame | Stop |
+|---|---|
+| linearity tt, 100 nA after the offset refresh | timestep too small at 153.0 us |
+| linearity tt, 100 nA after the gain refresh | timestep too small at 92.9 us |
+| linearity ss_cold, dark after the offset refresh | timestep too small at 85.5 us |
+| linearity ff_hot, dark and 100 nA after the offset refresh | two "time reversal in Icarus Shim VPI" errors each |
+| input_cap ff_hot, 15 pF | timestep too small at 10.9 us |
+
+Four stops in the frames that ended, most of them in frames at low signal, whose long ramps let
+the step grow before an event. The time reversal errors come from the logic's co-simulation:
+ngspice stepped the Icarus shim to a time and then rejected that point, and the shim cannot go
+back. The benches count either as a failure, so linearity gave no figure at any corner and
+input_cap none at ff_hot. The input_cap runs that ended gave 0% at tt and ss_cold (409 and 365
+counts with 15 pF and with 1 pF).
+
+Not done yet: the linearity and input_cap benches are to run each frame with a second copy, as
+the frame bench does, and the cause of the time reversal in the shim is to be found.
