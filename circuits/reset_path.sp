@@ -41,11 +41,11 @@ xset cmp enable q setb vdd vss rp_aoi21
 xq setb clear q vdd vss rp_nor2
 
 * pulse width
-* while q is high a switched sink of about 600 nA from vbn discharges the timing node, which
-* reaches the clear inverter in about 8 ns; the pull-up restores it in about 1 ns once q falls,
-* which holds clear until setb is high, so the latch never sees a runt reset. A minimum switch
-* on q, where a 0.15u/20u timing device had put about 40 fF on q and bootstrapped the timing
-* node above the supply, which cost near 100 fJ a count.
+* while q is high a switched sink of 2.5 vbn units discharges the timing node, which reaches
+* the clear inverter in about 9 ns at tt; the pull-up restores it in about 1 ns once q falls,
+* which holds clear until setb is high, so the latch never sees a runt reset. The switch on q
+* is minimum size, so q carries little gate and the timing node stays within the supply
+* (doc/failures/oneshot_timing_device_energy.md).
 xmwn width q wsrc vss sg13_lv_nmos w=0.3u l=0.13u
 xmwb wsrc wbias vss vss sg13_lv_nmos w=2.5u l=2u $ two and a half vbn units
 * the filter keeps the step of wsrc at every pulse off the shared vbn line
