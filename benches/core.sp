@@ -37,12 +37,12 @@ rcount count_source count 100
 vfull full_source 0 0
 rfull full_source full 100
 
-xbias vdd 0 vbp vbn vbl ptat_bias
+xbias vdd 0 vbp vbn vbl vbpc ptat_bias
 xinput vdd 0 det hold_in vbp vbn vbl input_rgc
 xsink vdd 0 det ofs_gate vbp vbn dark_sink
-xctia vdd 0 hold vint vrefh vbp s_in s_int s_az sum sum ctia
-xcmp vdd 0 vint gain cmp vbp comparator
-xreset vdd 0 cmp count full pulse count_late s_in s_int s_az vbn reset_path
+xctia vdd 0 hold vint vrefh vbp vbpc s_in s_int s_intb s_az sum sum ctia
+xcmp vdd 0 vint gain cmp vbp vbpc comparator
+xreset vdd 0 cmp count full pulse count_late s_in s_int s_intb s_az vbn reset_path
 
 * counter inputs and wire loads of the long nets
 cpulse pulse 0 5f

@@ -289,7 +289,7 @@ def dark_code(folder_name="dark_sweep"):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         "vsup vdd 0 {vdd}",
-        "xbias vdd 0 vbp vbn vbl ptat_bias",
+        "xbias vdd 0 vbp vbn vbl vbpc ptat_bias",
         "vdet vdet 0 0.9",
         f"idet vdet det {DARK:.6e}",
         "rdet vdet det 1meg",

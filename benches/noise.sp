@@ -15,7 +15,7 @@ bkelvin kelvin 0 v=temper+273.15
 
 * detector and input block
 * the detector's own noise is left out: its currents are ideal and its resistor is noiseless
-xbias vdd 0 vbp vbn vbl ptat_bias
+xbias vdd 0 vbp vbn vbl vbpc ptat_bias
 vdetector detector 0 0.9
 idetector detector det {5u+signal}
 rdetector detector det 1meg noisy=0
@@ -31,10 +31,10 @@ xsink vdd 0 det ofs_gate vbp vbn dark_sink
 vlevel ofs_gate 0 dc 0.35 ac 1
 
 * comparator at gain code 226 against vrefh 0.9 v, vint moved to the trip point in the control section
-xcompare_bias vdd 0 compare_vbp compare_vbn compare_vbl ptat_bias
+xcompare_bias vdd 0 compare_vbp compare_vbn compare_vbl compare_vbpc ptat_bias
 vthreshold threshold 0 0.198633
 vint vint 0 dc 0.198633 ac 1
-xcompare vdd 0 vint threshold cmp compare_vbp comparator
+xcompare vdd 0 vint threshold cmp compare_vbp compare_vbpc comparator
 
 .control
 * a count is cint (vrefh - vth) = 133 fC, and tacq = 96 us. the integrator carries the net signal

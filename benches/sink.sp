@@ -44,7 +44,7 @@ xcaps cs ofs_hold gain_hold 0 dac_caps
 * working det level
 * a copy of the input block sets it. in the trimmed dark state the detector, its 1 mohm and the sink
 * leave m5 the 44 nA (32 counts) of the dark reading, so the copy is fed that current alone
-xdet_bias vdd 0 det_vbp det_vbn det_vbl ptat_bias
+xdet_bias vdd 0 det_vbp det_vbn det_vbl det_vbpc ptat_bias
 vdetector detector 0 0.9
 iresidual detector det_level 44n
 xdet_input vdd 0 det_level det_hold det_vbp det_vbn det_vbl input_rgc

@@ -5,6 +5,9 @@ vctia_supply ctia_vdd 0 {vdd}
 ictia_bp ctia_vbp 0 100n
 xctia_bp ctia_vbp ctia_vbp ctia_vdd ctia_vdd sg13_lv_pmos w=2u l=2u
 cctia_bp ctia_vbp 0 10p
+ictia_bpc ctia_vbpc 0 12.5n
+xctia_bpc ctia_vbpc ctia_vbpc ctia_vdd ctia_vdd sg13_lv_pmos w=0.15u l=6u
+cctia_bpc ctia_vbpc 0 10p
 vctia_refh ctia_vrefh 0 0.9
 vctia_vth ctia_vth 0 {226*0.9/1024}
 vctia_ac ctia_inject 0 dc 0 ac 1
@@ -13,10 +16,10 @@ vctia_ac ctia_inject 0 dc 0 ac 1
 vctia_on ctia_on 0 {vdd}
 vctia_off ctia_off 0 0
 
-xctia_dut ctia_vdd 0 ctia_hold ctia_vint ctia_vrefh ctia_vbp ctia_on ctia_on ctia_off ctia_sum ctia_gate ctia
+xctia_dut ctia_vdd 0 ctia_hold ctia_vint ctia_vrefh ctia_vbp ctia_vbpc ctia_on ctia_on ctia_off ctia_off ctia_sum ctia_gate ctia
 
 * comparator as the load of vint
-xctia_cmp ctia_vdd 0 ctia_vint ctia_vth ctia_cmp ctia_vbp comparator
+xctia_cmp ctia_vdd 0 ctia_vint ctia_vth ctia_cmp ctia_vbp ctia_vbpc comparator
 
 * the hold node behind m5 is high-impedance, so only its capacitance stays
 cctia_m5 ctia_hold 0 5f

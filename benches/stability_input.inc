@@ -6,7 +6,7 @@
 * the copies take vbp and vbn from bench diodes fed by unit mirrors of ptat_bias, because a hundred
 * gates tied straight to ptat_bias keep gmin stepping from finding the operating point at ss_cold.
 * vbl has only the five sinks of each copy on it and is taken straight from ptat_bias
-xbias_input vdd 0 vbp_ptat_input vbn_ptat_input vbl_input ptat_bias
+xbias_input vdd 0 vbp_ptat_input vbn_ptat_input vbl_input vbpc_input ptat_bias
 cvbp_ptat_input vbp_ptat_input vdd 2p
 cvbn_ptat_input vbn_ptat_input 0 0.5p
 xmirror_p_input vbn_input vbp_ptat_input vdd vdd sg13_lv_pmos w=2u l=2u

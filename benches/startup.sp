@@ -2,7 +2,7 @@ ptat_bias start-up after a 10 us supply ramp
 .include ../circuits/ptat_bias.sp
 
 vdd vdd 0 pwl(0 0 10u {vdd})
-xbias vdd 0 vbp vbn vbl ptat_bias
+xbias vdd 0 vbp vbn vbl vbpc ptat_bias
 
 * mirror gates of the other blocks
 cvbp vbp vdd 2p

@@ -14,9 +14,9 @@ vcmp cmp_source 0 pulse(0 {vdd} 200n 1n 1n 3n 130n)
 rcmp cmp_source cmp 100
 
 * the timing node's sink takes its current from the real bias
-xbias vdd 0 vbp vbn vbl ptat_bias
+xbias vdd 0 vbp vbn vbl vbpc ptat_bias
 xwbn vbn 0 cparasitic c=5f
-xreset vdd 0 cmp count full pulse count_late s_in s_int s_az vbn reset_path
+xreset vdd 0 cmp count full pulse count_late s_in s_int s_intb s_az vbn reset_path
 
 * logic and switch loads
 cpulse pulse 0 5f

@@ -1,15 +1,10 @@
 * comparator of vint against vth, with a current boost during a decision
 
-.subckt comparator vdd vss vint vth cmp vbp
+.subckt comparator vdd vss vint vth cmp vbp vbpc
 
-* tail, two units of 100 nA
-xmtail tail tailbias vdd vdd sg13_lv_pmos w=4u l=2u
-
-* tail gate filter
-* the tail steps by several hundred millivolts on every decision; the long rppd keeps the
-* kick through its gate overlap off the shared vbp line, under 0.4 mV at every corner
-xrtail vbp tailbias vss rppd w=0.5u l=300u b=13
-xctail tailbias vdd cap_cmim w=8u l=8u
+* tail, two units of 100 nA under a cascode, so that the tail's swing stays off vbp
+xmtail tailtop vbp vdd vdd sg13_lv_pmos w=4u l=2u
+xmtailc tail vbpc tailtop vdd sg13_lv_pmos w=4u l=1u
 
 * input pair
 * 0.1 um2 of gate on vth keeps tunnelling from the gain hold near 5 pA
@@ -26,7 +21,8 @@ xmdb b b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * above vth and the boost carries nothing
 xmboostn boost a vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmboostd boost boost vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmlimit limit tailbias vdd vdd sg13_lv_pmos w=16u l=2u
+xmlimit limittop vbp vdd vdd sg13_lv_pmos w=16u l=2u
+xmlimitc limit vbpc limittop vdd sg13_lv_pmos w=16u l=1u
 xmboostp tail boost limit vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * second stage, vint side pulls down against the mirrored vth side

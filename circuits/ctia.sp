@@ -1,19 +1,16 @@
 * single-transistor capacitive transimpedance integrator with auto-zero reset
 
-.subckt ctia vdd vss hold vint vrefh vbp s_in s_int s_az sum gate
+.subckt ctia vdd vss hold vint vrefh vbp vbpc s_in s_int s_intb s_az sum gate
 
 * inverter amplifier
 * weak inversion at 4 uA keeps vdsat near 0.1 V, so vint can ramp down to 0.10 V
 * gate is a pin of its own so that the loop can be opened there; the top joins it to sum
 xm1 drain gate vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-* 40 units of 100 nA at half the unit length, to keep the drain junction small
-xm2 drain loadbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-
-* load gate filter
-* the drain steps by up to 0.7 V on every count, and its gate overlap would
-* otherwise kick the shared vbp line that the comparator tail also uses
-xrload vbp loadbias vss rppd w=0.5u l=300u b=13
-xcload loadbias vdd cap_cmim w=10u l=10u
+* load, 40 units of 100 nA at half the unit length, under a cascode
+* the drain steps by up to 0.45 V at every count; the cascode holds the load's drain, so its
+* gate overlap does not kick the shared vbp line
+xm2 load vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xm2c drain vbpc load vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * integration capacitor and time advance
 * cint and cadvance together hold 190 fF, which gives about 133 fC a count at gain code 226.
@@ -32,9 +29,8 @@ xchold hold vss cap_cmim w=8.1u l=8.1u
 xmin hold s_in sum vss sg13_lv_nmos w=0.5u l=0.13u
 
 * s_int: out plate (vint) to drain, the full vint range needs both devices
-* s_az is the complement of s_int, so the pmos half is gated by it
 xmintn vint s_int drain vss sg13_lv_nmos w=0.5u l=0.13u
-xmintp vint s_az drain vdd sg13_lv_pmos w=1u l=0.13u
+xmintp vint s_intb drain vdd sg13_lv_pmos w=1u l=0.13u
 
 * s_rst: out plate (vint) to vrefh, closed while s_int is low
 * 2 um keeps the out plate time constant under 1 ns against cint

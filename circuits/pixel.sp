@@ -2,7 +2,7 @@
 
 .subckt pixel vdd vss det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout
 
-xbias vdd vss vbp vbn vbl ptat_bias
+xbias vdd vss vbp vbn vbl vbpc ptat_bias
 
 * input and dark current
 xinput vdd vss det hold vbp vbn vbl input_rgc
@@ -13,9 +13,9 @@ xdac vdd vss vrefh vrefo vrefl qout edac cal count phi1 phi2 cs ofs_hold gain_ho
 xcaps cs ofs_hold gain_hold vss dac_caps
 
 * integrator, comparator and reset
-xctia vdd vss hold vint vrefh vbp s_in s_int s_az sum sum ctia
-xcmp vdd vss vint gain_gate cmp vbp comparator
-xreset vdd vss cmp count full pulse count_late s_in s_int s_az vbn reset_path
+xctia vdd vss hold vint vrefh vbp vbpc s_in s_int s_intb s_az sum sum ctia
+xcmp vdd vss vint gain_gate cmp vbp vbpc comparator
+xreset vdd vss cmp count full pulse count_late s_in s_int s_intb s_az vbn reset_path
 
 * counter and shift register, as d_cosim or as kit gates
 xlogic vdd vss pulse clk count count_late ninit qin qout full pixel_logic_view

@@ -1,4 +1,4 @@
-.subckt ptat_bias vdd vss vbp vbn vbl
+.subckt ptat_bias vdd vss vbp vbn vbl vbpc
 
 * beta multiplier
 xmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u $ unit pmos
@@ -12,6 +12,13 @@ xdegen degen vss vss rppd w=0.5u l=110u b=9 $ about 575 kohm for 100 nA at tt, 2
 * where its current falls off and the ratio drifts by up to 85% at ff_hot
 xline vbl vbp vdd vdd sg13_lv_pmos w=1u l=10u $ about 12 nA
 xline_diode vbl vbl vss vss sg13_lv_nmos w=4u l=20u ng=4
+
+* cascode gate line
+* the diode runs at about 17 times the unit's current density, which puts vbpc near 0.13 v
+* under vbp and leaves a unit pmos under a cascode about 0.1 v of drain swing
+xcasc_diode vbpc vbpc vdd vdd sg13_lv_pmos w=0.15u l=10u
+xcasc_sink vbpc vbn vss vss sg13_lv_nmos w=0.5u l=8u $ an eighth of a unit, about 12 na
+xcasc_decouple vbpc vdd cap_cmim w=26u l=26u
 
 * start-up request
 * the weak pull-up has its gates on vss, because its long channels on vbn stretched the settling by 10 us

@@ -29,7 +29,7 @@ xmpb n b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmpc y c n vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends rp_aoi21
 
-.subckt reset_path vdd vss cmp count full pulse count_late s_in s_int s_az vbn
+.subckt reset_path vdd vss cmp count full pulse count_late s_in s_int s_intb s_az vbn
 
 * enable: acquisition and not full
 xcountb count countb vdd vss rp_inv
@@ -73,6 +73,8 @@ xintp2 s_int enableb s_int_mid vdd sg13_lv_pmos w=0.3u l=0.5u
 * the weak pull-down lets s_az fall over about 0.3 ns, which orders s_az against s_int
 xazp s_az s_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xazn s_az s_int vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+xintb s_int s_intb vdd vss rp_inv
 
 * s_in opens with the pulse and closes once s_az has fallen
 xin s_az enable q s_in vdd vss rp_aoi21
