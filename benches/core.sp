@@ -41,7 +41,9 @@ xbias vdd 0 vbp vbn vbl vbpc ptat_bias
 xinput vdd 0 det hold_in vbp vbn vbl input_rgc
 xsink vdd 0 det ofs_gate vbp vbn dark_sink
 xctia vdd 0 hold vint vrefh vbp vbpc s_in s_int s_intb s_az sum sum ctia
-xcmp vdd 0 vint gain cmp vbp vbpc comparator
+* the comparator's own supply, for its static current and its energy a count
+vcompare vdd_compare 0 {vdd}
+xcmp vdd_compare 0 vint gain cmp vbp vbpc comparator
 xreset vdd 0 cmp count full pulse count_late s_in s_int s_intb s_az vbn reset_path
 
 * counter inputs and wire loads of the long nets
@@ -52,77 +54,39 @@ xwbn vbn 0 cparasitic c=5f
 xwdet det 0 cparasitic c=10f
 xwpulse pulse 0 cparasitic c=5f
 
+* step guard: a capacitor on a node of its own whose charge bends where the one-shot's timing
+* node or cmp passes mid-supply, so that no step jumps across the end of a pulse or a decision
+bguard guard 0 v = tanh((v(xreset.width)-{vdd/2})/0.1) + tanh((v(cmp)-{vdd/2})/0.15)
+cguard guard 0 30p
+
 .control
 set noaskquit
+set wr_singlescale
+option klu
 
 * offset level that leaves 44 nA of the dark current, in the reset state before count rises
 dc vofs 0.20 0.50 0.002
 meas dc level when i(vnet)=44n fall=1
 alter vofs dc = $&level
 
-* 44 nA, 144 nA, 1.04 uA and 1.42 uA net; periods from the second pulse on
+* each run starts from the reset state; the post script skips the first periods and reads
+* the rest, so the lengths only need to hold enough periods at the slowest corner
 alter idet dc = 5.0e-6
-tran 1n 15u 0 5n
-meas tran t_a when v(pulse)=0.5 rise=2
-meas tran t_b when v(pulse)=0.5 rise=4
-meas tran i_net avg i(vnet) from=t_a to=t_b
-let period_44n_ns = (t_b - t_a) / 2 * 1e9
-let charge_44n_fc = i_net * (t_b - t_a) / 2 * 1e15
-let current_44n_na = i_net * 1e9
+tran 5n 30u 0 5n
+wrdata core_44n.txt v(pulse) i(vnet) v(vbp) v(vbn) v(vint) v(gain) i(vcompare) v(cmp)
 
 alter idet dc = 5.1e-6
-tran 1n 5.6u 0 5n
-meas tran t_a when v(pulse)=0.5 rise=2
-meas tran t_b when v(pulse)=0.5 rise=5
-meas tran i_net avg i(vnet) from=t_a to=t_b
-let period_144n_ns = (t_b - t_a) / 3 * 1e9
-let charge_144n_fc = i_net * (t_b - t_a) / 3 * 1e15
-let current_144n_na = i_net * 1e9
+tran 2n 14u 0 5n
+wrdata core_144n.txt v(pulse) i(vnet) v(vbp) v(vbn) v(vint) v(gain) i(vcompare) v(cmp)
 
 alter idet dc = 6.0e-6
-tran 0.5n 1.35u 0 2n
-meas tran t_a when v(pulse)=0.5 rise=3
-meas tran t_b when v(pulse)=0.5 rise=8
-meas tran i_net avg i(vnet) from=t_a to=t_b
-meas tran t_cross when v(vint)=v(gain) fall=6
-let half_vdd = mean(v(vdd)) / 2
-meas tran t_cmp when v(cmp)=$&half_vdd rise=6
-let period_1u_ns = (t_b - t_a) / 5 * 1e9
-let charge_1u_fc = i_net * (t_b - t_a) / 5 * 1e15
-let current_1u_na = i_net * 1e9
-let delay_ns = (t_cmp - t_cross) * 1e9
-meas tran vbp_low min v(vbp) from=t_a to=t_b
-meas tran vbp_high max v(vbp) from=t_a to=t_b
-meas tran vbn_low min v(vbn) from=t_a to=t_b
-meas tran vbn_high max v(vbn) from=t_a to=t_b
-let vbp_ripple_mv = (vbp_high - vbp_low) * 1e3
-let vbn_ripple_mv = (vbn_high - vbn_low) * 1e3
+tran 0.5n 2.4u 0 2n
+wrdata core_1u.txt v(pulse) i(vnet) v(vbp) v(vbn) v(vint) v(gain) i(vcompare) v(cmp)
 
 alter idet dc = 6.376e-6
-tran 0.5n 1.05u 0 2n
-meas tran t_a when v(pulse)=0.5 rise=3
-meas tran t_b when v(pulse)=0.5 rise=8
-meas tran i_net avg i(vnet) from=t_a to=t_b
+tran 0.5n 1.8u 0 2n
 let vsd = v(det) - v(hold_in)
-meas tran vsd_min min vsd from=t_a to=t_b
-let period_1u4_ns = (t_b - t_a) / 5 * 1e9
-let charge_1u4_fc = i_net * (t_b - t_a) / 5 * 1e15
-let current_1u4_na = i_net * 1e9
-let m5_vsd_min_mv = vsd_min * 1e3
-
-* readings over 96 us at the nominal currents, from the measured charge per count
-let n_dark = 96e-6 * 44e-9 / (tran1.charge_44n_fc * 1e-15)
-let n_low = 96e-6 * 144e-9 / (tran2.charge_144n_fc * 1e-15)
-let n_high = 96e-6 * 1.044e-6 / (tran3.charge_1u_fc * 1e-15)
-let linearity_pct = abs((n_high - n_dark) / (10 * (n_low - n_dark)) - 1) * 100
-let residual_1u4_pct = (charge_1u4_fc / tran2.charge_144n_fc - 1) * 100
-
-print tran1.period_44n_ns tran1.charge_44n_fc tran1.current_44n_na
-print tran2.period_144n_ns tran2.charge_144n_fc tran2.current_144n_na
-print tran3.period_1u_ns tran3.charge_1u_fc tran3.current_1u_na tran3.delay_ns
-print tran3.vbp_ripple_mv tran3.vbn_ripple_mv
-print period_1u4_ns charge_1u4_fc current_1u4_na m5_vsd_min_mv
-print linearity_pct residual_1u4_pct
+wrdata core_1u4.txt v(pulse) i(vnet) v(vbp) v(vbn) v(vint) v(gain) i(vcompare) vsd
 rusage time
 .endc
 .end

@@ -13,13 +13,14 @@ xm2 load vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xm2c drain vbpc load vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * integration capacitor and time advance
-* cint and cadvance together hold 190 fF, which gives about 133 fC a count at gain code 226.
-* cadvance charges through radvance, so vint runs radvance cadvance^2 / 190 fF (about 5 ns) ahead of
+* cint and cadvance together hold about 208 fF, which gives about 147 fC a count at gain code 226.
+* cadvance charges through radvance, so vint runs radvance cadvance^2 / 208 fF (about 5 ns) ahead of
 * the charge on sum; that cancels the comparator delay and the auto-zero level shift,
-* and tracks the load current, which is set by an rppd too
-xcint vint sum cap_cmim w=9.3u l=9.3u
-xcadvance advance sum cap_cmim w=6.3u l=6.3u
-xradvance vint advance vss rppd w=0.5u l=100u b=4
+* and tracks the load current, which is set by an rppd too. most of the capacitance sits in
+* cadvance so that radvance stays short and its own capacitance to substrate small
+xcint vint sum cap_cmim w=8u l=8u
+xcadvance advance sum cap_cmim w=8.64u l=8.64u
+xradvance vint advance vss rppd w=0.5u l=41u b=3 $ 164 um, about 84 kohm
 
 * input charge store behind m5 while s_in is open
 * 100 fF keeps the hold node within about 0.11 V over an 8 ns pulse at 1.4 uA
