@@ -41,7 +41,7 @@ $(LOGIC)/pixel_logic_tb.vvp: tb/pixel_logic_tb.sv tb/reset_path_model.sv rtl/pix
 
 CONFIG = signoff/pixel.toml
 CORNERS = tt,ss_cold,ff_hot
-.PHONY: all sim corners mc solver crossed linearity input-cap test unit
+.PHONY: all sim corners mc solver crossed linearity input-cap test unit area
 all: logic
 
 sim: logic
@@ -95,3 +95,7 @@ test: logic unit
 	  name=$$(basename $$config .toml); echo "$$ signoff run $$config -j 8"; cat build/$$name.log; \
 	  [ "$$(cat build/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# estimated block areas before layout
+area: logic
+	python3 benches/area.py

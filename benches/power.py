@@ -1,11 +1,13 @@
 """Frame-average power of the pixel at full-count input, from three simulations that run
 side by side. The acquisition part is the pixel with the logic in d_cosim behind kit
 buffers, counting at full scale, read from vdd and the references over a window of
-acquisition. The logic part is the logic alone as kit gates, clocked by pulses at the
-full-count period. The communication part is the pixel with the logic as kit gates through
-one communication phase, shift and conversion. A frame is 96 us of acquisition and 4 us of
-communication, so total = 0.96 (acquisition + logic) + 0.04 communication. The kit buffers
-at the d_cosim pins stay in the acquisition part, so the logic's input pins count twice."""
+acquisition; its static part is read in the quiet middle of a ramp and the rest of the
+supply power is switching. The kit buffers run on a supply of their own that the total leaves
+out, because the logic part already counts the logic's pins. The logic part is the logic
+alone as kit gates, clocked by pulses at the full-count period. The communication part is the
+pixel with the logic as kit gates through one communication phase, shift and conversion. A
+frame is 96 us of acquisition and 4 us of communication, so
+total = 0.96 (acquisition + logic) + 0.04 communication."""
 
 import os
 import sys
@@ -17,7 +19,8 @@ from stimulus import Schedule, deck_lines  # noqa: E402
 FRAME = 100e-6
 ACQUISITION = 96e-6
 FULL_PERIOD = ACQUISITION / 1023
-FULL_SIGNAL = 1.376e-6
+# net signal that reaches full count at tt, checked against the measured period
+FULL_SIGNAL = 1.52e-6
 WINDOW = (2e-6, 5e-6)
 LOGIC_WINDOW = (1e-6, 4e-6)
 QUIET = (45e-9, 75e-9)
@@ -32,6 +35,15 @@ def power_lines(window):
             f"meas tran reference_w avg reference_power from={start:.6e} to={stop:.6e}",
             "let total_uw = 1e6 * (supply_w + reference_w)",
             "print total_uw"]
+
+
+def cosim_view_own_supply(folder):
+    """The d_cosim view with its kit buffers on the global node vdd_pins."""
+    lines = frames.logic_view(folder)
+    wrapped = [line.replace("xcosim vdd vss", "xcosim vdd_pins vss") for line in lines]
+    if wrapped == lines:
+        raise ValueError("the d_cosim view has no xcosim line to move onto vdd_pins")
+    return [".global vdd_pins", *wrapped]
 
 
 def gates_view():
@@ -51,16 +63,23 @@ def idle_controls():
 def acquisition_deck(folder, offset_word):
     return "\n".join([
         "* acquisition at full count, logic in d_cosim",
-        *frames.pixel_lines(frames.logic_view(folder)),
+        *frames.pixel_lines(cosim_view_own_supply(folder)),
+        "vpins vdd_pins 0 {vdd}",
         f"idet vdet det {frames.DARK + FULL_SIGNAL:.6e}", "cdet det vdet 15p",
         *idle_controls(),
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
         ".csparam half={vdd/2}",
         ".csparam supply={vdd}",
-        ".save i(vsup) i(vvrefh) i(vvrefo) v(xpix.pulse)",
+        ".save i(vsup) i(vvrefh) i(vvrefo) i(vpins) v(xpix.pulse)",
         ".control",
         f"tran 10n {WINDOW[1]:.6e} 0 2n",
         *power_lines(WINDOW),
+        "let pins_power = -$&supply * i(vpins)",
+        f"meas tran pins_w avg pins_power from={WINDOW[0]:.6e} to={WINDOW[1]:.6e}",
+        "let supply_uw = 1e6 * supply_w",
+        "let reference_uw = 1e6 * reference_w",
+        "let pins_uw = 1e6 * pins_w",
+        "print supply_uw reference_uw pins_uw",
         "meas tran period trig v(xpix.pulse) val=$&half rise=10 targ v(xpix.pulse) val=$&half rise=30",
         "let period_ns = period * 1e9 / 20",
         "print period_ns",
@@ -69,8 +88,9 @@ def acquisition_deck(folder, offset_word):
         f"let quiet_from = quiet + {QUIET[0]:g}",
         f"let quiet_to = quiet + {QUIET[1]:g}",
         "meas tran static_w avg supply_power from=$&quiet_from to=$&quiet_to",
+        "let static_uw = 1e6 * static_w",
         "let switching_fj = (supply_w - static_w) * period_ns * 1e6",
-        "print switching_fj",
+        "print static_uw switching_fj",
         ".endc", ".end"]) + "\n"
 
 
@@ -141,8 +161,10 @@ def main():
     for name, (folder, process) in started.items():
         frames.finish(folder, process)
         found[f"{name}_uw"] = printed(folder, "total_uw")
-    found["period_ns"] = printed(started["acquisition"][0], "period_ns")
-    found["switching_fj"] = printed(started["acquisition"][0], "switching_fj")
+    for name in ("period_ns", "supply_uw", "reference_uw", "static_uw", "switching_fj", "pins_uw"):
+        found[name] = printed(started["acquisition"][0], name)
+    if found["period_ns"] > FULL_PERIOD * 1e9:
+        raise ValueError(f"the acquisition deck counts every {found['period_ns']:.4g} ns, short of full count")
     found["total_uw"] = frame_average(found["acquisition_uw"], found["logic_uw"], found["communication_uw"])
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
