@@ -6,6 +6,7 @@ still rising through the two series PMOS of the AOI gate. The latch was left nea
 metastable point, and the transient solver stopped with "timestep too small" about 20 ns
 into a pulse train driven from an ideal source.
 
-The timing node now recovers through a 0.5 um PMOS in about 1 ns and clear is a plain
-inverter of it, so clear stays high well after setb has risen. The stand-alone reset_path
-deck then ran 45 pulses without a step failure at tt.
+Fix: clear became a plain inverter of the timing node, so it stays high until the node is
+restored. The node is restored by s_az, which falls only after setb has risen (see "One-shot
+stuck high at ff_hot when its own output restored the timing node"), so the latch cannot see
+a runt reset.
