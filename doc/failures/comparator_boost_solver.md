@@ -1,18 +1,22 @@
-# Tail boost stalled the transient solver
+# Comparator decisions stopped the core bench with timestep too small
 
-The comparator's tail boost is a positive-feedback loop: once cmp rises, a PMOS adds tail
-current, which drives the output further. Fed from the output node, from a buffered copy of
-cmp, and with the tail gate filtered from vbp, the whole-pixel deck still stopped with
-"timestep too small" at the first instants of a decision, after 3 to 20 us of acquisition.
-With the boost device removed the same deck ran 20 us of acquisition.
+The core bench stops with "timestep too small" in a few mismatch samples, always at a decision
+and at the instant the first output inverter starts to switch, after the step has grown to 2 to
+5 ns on the slow ramp. The node that ngspice names (det, hold_in, ctia_vbp) lies outside the
+comparator and changes from run to run. The mechanism is the one described in "Long frames stop
+with timestep too small": the step that spans the snap fails, and cutting it down never
+recovers.
 
-The boost is left out of this cut, so the comparator runs on its static 400 nA tail and
-mirror. It trips about 38 mV late at the 1.00 uA slope. The specification's positive-feedback
-boost is listed as open in signoff/pending until a form of it simulates through a frame.
+| Circuit | Stops in ten samples at tt and ten at ss_cold |
+|---|---|
+| previous comparator | 2 (both at ss_cold) |
+| present comparator | 2 (both at tt, in the 1.04 uA and 1.42 uA runs) |
 
-The present boost takes its feedback from the vint-side diode current instead of the output,
-through an nmos copy and a pmos mirror into the tail, limited to 800 nA by a pmos on the
-filtered tail bias. Every node of the loop is a diode or the tail, so the loop has no
-high-impedance node and the current grows smoothly over the last 20 to 30 mV before the
-trip. The core bench runs it through 25 pulses at each corner with method=gear and
-reltol=1e-4 without a step failure.
+A stop of a trial version at tt ran through with a 0.5 ns step limit in place of 5 ns, and
+also with reltol 1e-5. A femtofarad added on x, on cmp or on out removed that stop, and other
+versions stopped in other samples, so no change in the comparator was kept for it. The remedy is the step limit or the step guard that the frame decks use.
+
+The earlier regenerative boost stalled the whole-pixel deck in the first instants of a decision
+until its feedback was taken from the input-side diode. The present boost is a copy of the
+vint-side current with no regenerative loop before the decision (see "Boost without a limit ran
+up to 13 uA").

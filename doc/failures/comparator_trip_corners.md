@@ -1,13 +1,20 @@
-# Boosted comparator tripped at an inverter threshold
+# Comparator trip point moves with the corner
 
-The first boosted comparator fed twice the vint-side current back into its tail and kept the
-old output inverter. The boost cut the lag at 5.3 mV/ns from about 48 mV to about 14 mV, but
-the slow-ramp trip point moved from 8 mV early at ss_cold to 16 mV late at ff_hot. At the
-balance of the inputs the second-stage output sits at the level of the pmirror diode, 0.48 V at
-ss_cold and 0.90 V at ff_hot, and the inverter switches near half the supply, so the stage's
-finite gain turned that difference into an input offset. Stronger boost or a wider limit did
-not help; at 1 uA of limit the lag was 5.6 ns.
+At a slow ramp the comparator trips 7 mV before vth at tt, 1 mV before at ss_cold and 14 mV
+before at ff_hot. The mirrors are 1:1 by size at L of 0.5 um, but their copies do not sit at
+their diodes' drain voltage. The a-side copy drains into the pmos diode at about 0.75 V against
+0.35 V on its diode, and carries 1.35 times the a current at balance at tt (1.19 at ss_cold,
+1.47 at ff_hot). The b-side copy sees out, and carries 1.16 times the b current with out at
+0.5 V. The pull-up of out therefore wins a little before the currents of the pair balance, and
+more so where the drain-induced barrier lowering is stronger.
 
-The inverter was replaced by a copy of the pmirror diode's pmos on out against a copy of the
-vth-side current. It switches where out crosses pmirror, so the slow-ramp trip point stays
-within 3 mV of vth at every corner and the lag at 5.3 mV/ns is 15 to 17 mV.
+A constant offset scales the charge per count at every current alike and leaves the linearity
+alone. It moves the charge per count by at most 2%, well inside the gain trim. Copies at L of
+1 um still carried 1.19 times, and pmos mirrors of a quarter of the width-to-length ratio, which
+bring p down toward the diodes' level, made the decision 1.2 ns slower, so the offset is kept
+and stated beside the devices.
+
+The earlier comparator fed an inverter from the second-stage output, whose level at balance
+ranged from 0.48 V at ss_cold to 0.90 V at ff_hot, and the slow-ramp trip moved from 8 mV early to
+16 mV late. The present decision node sits at vss at rest and rises through the first
+inverter's threshold only once the a side wins, so its threshold adds no offset of its own.
