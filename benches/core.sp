@@ -54,9 +54,11 @@ xwbn vbn 0 cparasitic c=5f
 xwdet det 0 cparasitic c=10f
 xwpulse pulse 0 cparasitic c=5f
 
-* step guard: a capacitor on a node of its own whose charge bends where the one-shot's timing
-* node or cmp passes mid-supply, so that no step jumps across the end of a pulse or a decision
-bguard guard 0 v = tanh((v(xreset.width)-{vdd/2})/0.1) + tanh((v(cmp)-{vdd/2})/0.15)
+* step guard: a capacitor on a node of its own whose charge bends while the comparator's
+* decision node, its first inverter, cmp or the clear inverter of the one-shot pass through
+* their middle range, so that no step jumps into a decision or the end of a pulse
+bguard guard 0 v = tanh((v(xcmp.out)-{vdd/2})/0.25) + tanh((v(xcmp.x)-{vdd/2})/0.3)
++ + tanh((v(cmp)-{vdd/2})/0.3) + tanh((v(xreset.clear)-{vdd/2})/0.15)
 cguard guard 0 30p
 
 .control

@@ -3,24 +3,25 @@
 .subckt ctia vdd vss hold vint vrefh vbp vbpc s_in s_int s_intb s_az sum gate
 
 * inverter amplifier
-* weak inversion at 4 uA keeps vdsat near 0.1 V, so vint can ramp down to 0.10 V
+* weak inversion keeps vdsat near 0.1 V, so vint can ramp down to 0.10 V
 * gate is a pin of its own so that the loop can be opened there; the top joins it to sum
 xm1 drain gate vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-* load, 40 units of 100 nA at half the unit length, under a cascode
-* the drain steps by up to 0.45 V at every count; the cascode holds the load's drain, so its
-* gate overlap does not kick the shared vbp line
+* load under a cascode
+* 40 vbp units by size at half the unit length, which carry 3.1 uA at tt, 2.3 uA at ss_cold and
+* 4.2 uA at ff_hot. the drain swings by about 0.7 V at every count; the cascode holds the load's
+* drain, so its gate overlap does not kick the shared vbp line
 xm2 load vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xm2c drain vbpc load vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * integration capacitor and time advance
-* cint and cadvance together hold about 208 fF, which gives about 147 fC a count at gain code 226.
-* cadvance charges through radvance, so vint runs radvance cadvance^2 / 208 fF (about 5 ns) ahead of
+* cint and cadvance together hold about 218 fF, which gives about 147 fC a count at gain code 226.
+* cadvance charges through radvance, so vint runs radvance cadvance^2 / 218 fF (about 8 ns) ahead of
 * the charge on sum; that cancels the comparator delay and the auto-zero level shift,
-* and tracks the load current, which is set by an rppd too. most of the capacitance sits in
-* cadvance so that radvance stays short and its own capacitance to substrate small
-xcint vint sum cap_cmim w=8u l=8u
-xcadvance advance sum cap_cmim w=8.64u l=8.64u
-xradvance vint advance vss rppd w=0.5u l=41u b=3 $ 164 um, about 84 kohm
+* and tracks the load current, which is set by an rppd too. three quarters of the capacitance
+* sit in cadvance so that radvance stays short and its own capacitance to substrate small
+xcint vint sum cap_cmim w=5.95u l=5.95u
+xcadvance advance sum cap_cmim w=10.5u l=10.5u
+xradvance vint advance vss rppd w=0.5u l=31.5u b=3 $ 126 um, about 65 kohm
 
 * input charge store behind m5 while s_in is open
 * 100 fF keeps the hold node within about 0.11 V over an 8 ns pulse at 1.4 uA
