@@ -33,3 +33,6 @@ cctia_break ctia_gate ctia_inject 1
 * loop gain is -v(sum) with 1 V on the gate, so the phase of v(sum) at unity gain is the margin
 .meas ac ctia_pm find vp(ctia_sum) when vdb(ctia_sum)=0 fall=1
 .meas ac ctia_pm_deg param='57.29578*ctia_pm'
+
+* starting levels for the operating point, with m1 diode-connected through rctia_dc
+.nodeset v(ctia_vint)=0.45 v(ctia_sum)=0.45 v(ctia_gate)=0.45 v(xctia_dut.advance)=0.45 v(xctia_dut.drain)=0.45
