@@ -21,7 +21,7 @@ xm2c drain vbpc load vdd sg13_lv_pmos w=20u l=0.5u ng=4
 * sit in cadvance so that radvance stays short and its own capacitance to substrate small
 xcint vint sum cap_cmim w=5.95u l=5.95u
 xcadvance advance sum cap_cmim w=10.5u l=10.5u
-xradvance vint advance vss rppd w=0.5u l=31.5u b=3 $ 126 um, about 65 kohm
+xradvance vint advance vss rppd w=0.5u l=32.5u b=3 $ 130 um, about 67 kohm
 
 * input charge store behind m5 while s_in is open
 * 100 fF keeps the hold node within about 0.11 V over an 8 ns pulse at 1.4 uA
