@@ -11,6 +11,9 @@ vsupply vdd 0 {vdd}
 * analyses from control lines, because a batch run evaluates only the measurements of its last dot analysis
 .control
 ac dec 20 1 10g
+* the integrator loop is closed for the transient, so that vint holds its level and the
+* comparator that loads it stays at rest
+alter lctia_break = 1e-9
 tran 20n 140u 0 50n
 .endc
 

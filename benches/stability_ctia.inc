@@ -36,3 +36,4 @@ cctia_break ctia_gate ctia_inject 1
 
 * starting levels for the operating point, with m1 diode-connected through rctia_dc
 .nodeset v(ctia_vint)=0.45 v(ctia_sum)=0.45 v(ctia_gate)=0.45 v(xctia_dut.advance)=0.45 v(xctia_dut.drain)=0.45
++ v(xctia_cmp.out)=0 v(xctia_cmp.x)={vdd} v(ctia_cmp)=0
