@@ -1,5 +1,5 @@
 """Figures of a frame run: the serial reading, its errors against the pulses, the sink
-current's drift during communication and the CPU time per pulse."""
+current's drift during communication and the solver's own counts."""
 
 import re
 
@@ -8,6 +8,7 @@ import numpy as np
 THRESHOLD_FRACTION = 0.5
 SINK_OHMS = 66e3
 SETTLED_WINDOW = 400e-9
+TRANSISTOR_MODELS = ("PSP103VA", "PSPNQS103VA")
 
 
 def read_columns(path, count):
@@ -18,10 +19,18 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def rising_edges(time, value, threshold, start, stop):
+def rising_times(time, value, threshold):
+    """Times at which value rises through threshold, interpolated between samples."""
     high = value > threshold
-    crossings = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    return int(np.count_nonzero((time[crossings] >= start) & (time[crossings] <= stop)))
+    after = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    before = after - 1
+    fraction = (threshold - value[before]) / (value[after] - value[before])
+    return time[before] + fraction * (time[after] - time[before])
+
+
+def rising_edges(time, value, threshold, start, stop):
+    edges = rising_times(time, value, threshold)
+    return int(np.count_nonzero((edges >= start) & (edges <= stop)))
 
 
 def reading(time, qout, times, threshold):
@@ -45,9 +54,49 @@ def figures(schedule, time, qout, pulse, source, supply):
     return {"reading": counted, "pulses": pulses, "readout_errors": errors, "comm_sink_na": drift * 1e9}
 
 
-def cpu_seconds(log):
-    with open(log, errors="replace") as stream:
-        found = re.findall(r"Total analysis time \(seconds\) = (\S+)", stream.read())
-    if not found:
-        raise ValueError(f"{log} reports no analysis time")
-    return float(found[-1])
+STATISTICS = {
+    "iterations": r"^Transient iterations = (\d+)\s*$",
+    "cpu_s": r"^Total analysis time \(seconds\) = (\S+)\s*$",
+}
+
+
+def solver_counts(text):
+    """Newton iterations of the transient, CPU seconds and transistors, from the output of
+    rusage all and inventory. Every transistor is a PSP instance, so the kit cells' devices
+    are counted with the blocks'."""
+    found = {}
+    for name, pattern in STATISTICS.items():
+        values = re.findall(pattern, text, re.M)
+        if not values:
+            raise ValueError(f"the log reports no {name.replace('_', ' ')}")
+        found[name] = float(values[-1])
+    inventory = text.rfind("Circuit Inventory")
+    if inventory < 0:
+        raise ValueError("the log holds no circuit inventory")
+    devices = dict(re.findall(r"^(\w+): (\d+)\s*$", text[inventory:], re.M))
+    found["transistors"] = sum(int(devices.get(model, 0)) for model in TRANSISTOR_MODELS)
+    if found["iterations"] <= 0 or found["transistors"] <= 0:
+        raise ValueError(f"the log reports {found['iterations']:g} iterations and {found['transistors']} transistors")
+    return found
+
+
+def cost(text, pulses):
+    """Iterations and device evaluations a pulse, with the counts they come from."""
+    if pulses < 1:
+        raise ValueError("a run without pulses has no cost a pulse")
+    counts = solver_counts(text)
+    return {
+        "transistors": counts["transistors"],
+        "iterations": counts["iterations"],
+        "iterations_per_pulse": counts["iterations"] / pulses,
+        "evaluations_per_pulse": counts["iterations"] * counts["transistors"] / pulses,
+        "cpu_s": counts["cpu_s"],
+        "cpu_s_per_pulse": counts["cpu_s"] / pulses,
+    }
+
+
+TIME_REVERSAL = re.compile(r"^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!", re.M)
+
+
+def time_reversals(text):
+    return len(TIME_REVERSAL.findall(text))

@@ -1,13 +1,14 @@
-"""Whole-pixel frames for the benches that compare readings: each reading is its own
-ngspice run of the pixel at the corner that signoff gives, and the runs of one bench go
-side by side."""
+"""Whole-pixel frames for the frame, linearity and input_cap benches: each reading is its own
+ngspice run of the pixel at the corner that signoff gives."""
 
 import argparse
+import concurrent.futures
+import dataclasses
 import os
 import re
 import subprocess
 import sys
-from time import sleep
+import threading
 
 import numpy as np
 
@@ -18,37 +19,109 @@ from stimulus import Schedule, deck_lines  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GAIN_WORD = 226
 DARK = 5e-6
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: time reversal \()|Timestep too small|simulation\(s\) aborted", re.M)
+
+# netlist names
+PIXEL = "xpix vdd 0 det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout pixel"
+TIMING = "xpix.xreset.width"
+CLEAR = "xpix.xreset.clear"
+CMP = "xpix.cmp"
+PULSE = "xpix.pulse"
+SINK_SOURCE = "xpix.xsink.src"
+OFFSET_HOLD = ("xpix.ofs_hold", "xpix.ofs_gate")
+GAIN_HOLD = ("xpix.gain_hold", "xpix.gain_gate")
+LOGIC = "xpix.xlogic"
+RESET_PATH = "reset_path"
+RESET_PATH_INPUTS = {"vdd": "{vdd}", "vss": "0", "cmp": "0", "count": "{vdd}", "full": "0", "vbn": "0.3"}
 
 
-STEP = 2e-9
+@dataclasses.dataclass(frozen=True)
+class Solver:
+    """Solver of the whole-pixel decks. The step guard is an ideal capacitor on a node of its
+    own, driven by a source that reads the one-shot's timing node and cmp and draws no current
+    from them. Its charge bends where the timing node passes the clear inverter's threshold and
+    where cmp passes mid-supply, so a step never spans the end of a pulse or a decision, from
+    which the Newton iteration did not recover (doc/failures/frame_timestep.md)."""
 
-# Solver of the whole-pixel decks (doc/failures/frame_timestep.md, runs/solver.txt). KLU as the
-# linear solver and trtol 7, which xtrtol keeps with the logic's XSPICE devices. The step guard
-# is a capacitor on a node of its own, driven by a source that reads the reset path's timing
-# node and the comparator output and draws no current from them: its charge bends where either
-# passes mid-supply, so the step is short when a pulse ends or a decision is made and never
-# jumps across one. A step that jumped across one failed to converge, and the run then stopped
-# with timestep too small.
-# The guard makes a stop rare, not impossible: a frame at tt still stopped once after 605
-# counts, so the frame bench runs a second copy with trtol 1, whose steps are shorter, beside
-# the first and takes the first that reaches the read-out.
-TRTOL = 7
-FALLBACK_TRTOL = 1
+    method: str = "gear"
+    reltol: float = 1e-4
+    trtol: int = 7
+    step: float = 1e-9
+    klu: bool = True
+    timing_width: float = 0.1
+    cmp_width: float = 0.15
+    guard_cap: float = 30e-12
+
+    def netlist_lines(self, threshold):
+        return [
+            *([".option klu"] if self.klu else []),
+            f"bguard guard 0 v = tanh((v({TIMING})-{threshold:.4f})/{self.timing_width:g})"
+            f" + tanh((v({CMP})-{{vdd/2}})/{self.cmp_width:g})",
+            f"cguard guard 0 {self.guard_cap:g}",
+        ]
+
+    def control_lines(self, stop):
+        # ngspice lowers trtol to 1 for a deck with XSPICE devices unless xtrtol is set
+        return [
+            *([f"set xtrtol={self.trtol}"] if self.trtol > 1 else []),
+            f"option method={self.method} reltol={self.reltol:g} trtol={self.trtol}",
+            f"tran {max(self.step, 10e-9):g} {stop:.6e} 0 {self.step:g}",
+        ]
 
 
-def solver_lines(trtol=TRTOL):
-    return [
-        f".option klu trtol={trtol}",
-        "bguard guard 0 v = tanh((v(xpix.xreset.width)-{vdd/2})/0.1) + tanh((v(xpix.cmp)-{vdd/2})/0.1)",
-        "cguard guard 0 30p",
-    ]
+SOLVER = Solver()
+REFERENCE = dataclasses.replace(SOLVER, method="gear", reltol=1e-5, trtol=1)
 
 
-SOLVER_CONTROL = [f"set xtrtol={TRTOL}"]
+def clear_threshold(folder_name="clear_threshold"):
+    """Level of the timing node at which the clear inverter's output crosses mid-supply,
+    from a DC sweep of the reset path alone with that node forced."""
+    instance = TIMING.split(".")[1]
+    ports = [RESET_PATH_INPUTS.get(port, port) if port == "vss" else port for port in subckt_ports(RESET_PATH)]
+    folder = run_folder(folder_name)
+    simulate(folder, "\n".join([
+        "* clear inverter threshold",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *(f"v{port} {port} 0 {level}" for port, level in RESET_PATH_INPUTS.items() if port != "vss"),
+        f"{instance} {' '.join(ports)} {RESET_PATH}",
+        f"vtiming {inside(TIMING)} 0 0",
+        ".csparam supply={vdd}",
+        ".control",
+        "dc vtiming 0 $&supply 0.001",
+        f"wrdata threshold.txt v({inside(CLEAR)})",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    level, (clear,) = frame_post.read_columns(os.path.join(folder, "threshold.txt"), 1)
+    return falling_crossing(level, clear, float(os.environ["SIGNOFF_VDD"]) / 2)
 
 
-def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, state=None, trtol=TRTOL):
+def inside(name):
+    """A pixel node's name within its block's own instance."""
+    return name.split(".", 1)[1]
+
+
+def falling_crossing(level, output, middle):
+    """The input level at which an inverting output first falls through middle."""
+    below = np.flatnonzero((output[:-1] >= middle) & (output[1:] < middle))
+    if output[0] < middle or below.size == 0:
+        raise ValueError(f"the output does not fall through {middle:.3f} V over the sweep")
+    k = below[0]
+    return float(level[k] + (output[k] - middle) / (output[k] - output[k + 1]) * (level[k + 1] - level[k]))
+
+
+def subckt_ports(name, path=None):
+    """Port names of a subcircuit in the cells that signoff gives."""
+    lines = open(path or os.environ["SIGNOFF_NETLIST"]).read().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no subcircuit {name} in the netlist")
+
+
+def deck(folder, schedule, signal, cdet, threshold, signal_start=0.0, dark=DARK, state=None, solver=SOLVER):
     """The pixel with the detector, references and control waveforms of one frame, started
     from its reset state, which is found here unless state gives it. The signal joins the dark
     current at signal_start."""
@@ -65,13 +138,13 @@ def deck(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK, state=None
         f"cdet det vdet {cdet:.6e}",
         *deck_lines(schedule),
         *state,
-        *solver_lines(trtol),
-        ".save v(qout) v(xpix.pulse) v(xpix.xsink.src)",
+        *solver.netlist_lines(threshold),
+        f".save v(qout) v({PULSE}) v({SINK_SOURCE})",
         ".control",
-        *SOLVER_CONTROL,
-        f"tran 10n {schedule.stop:.6e} 0 {STEP:g}",
-        "rusage time",
-        "wrdata frame.txt v(qout) v(xpix.pulse) v(xpix.xsink.src)",
+        *solver.control_lines(schedule.stop),
+        "rusage all",
+        "inventory",
+        f"wrdata frame.txt v(qout) v({PULSE}) v({SINK_SOURCE})",
         ".endc",
         ".end",
     ]) + "\n"
@@ -125,7 +198,7 @@ def reset_state(folder, offset_word, gain_word, current, cdet):
 def keep_node(name):
     """Nodes that the frame deck shares with the reset-state deck: no device-internal node,
     nothing inside the logic view, and no node that a source fixes."""
-    return "#" not in name and not name.startswith("xpix.xlogic") and not name.endswith("_source") and name not in ("vdd", "vdet")
+    return "#" not in name and not name.startswith(LOGIC) and not name.endswith("_source") and name not in ("vdd", "vdet")
 
 
 def last_point(path):
@@ -186,7 +259,7 @@ def pixel_lines(view):
         "rdet vdet det 1meg",
         *(f"v{name} {name}_source 0 {level}\nr{name} {name}_source {name} 1k\nc{name} {name} 0 100p"
           for name, level in (("vrefh", 0.9), ("vrefo", 0.5), ("vrefl", 0))),
-        "xpix vdd 0 det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin qout pixel",
+        PIXEL,
         "cqout qout 0 10f",
     ]
 
@@ -194,7 +267,7 @@ def pixel_lines(view):
 def hold_levels(offset_word, gain_word):
     offset = offset_word * 0.5 / 1024
     gain = gain_word * 0.9 / 1024
-    return {"xpix.ofs_hold": offset, "xpix.ofs_gate": offset, "xpix.gain_hold": gain, "xpix.gain_gate": gain}
+    return {**{name: offset for name in OFFSET_HOLD}, **{name: gain for name in GAIN_HOLD}}
 
 
 def run_folder(name):
@@ -203,17 +276,26 @@ def run_folder(name):
     return folder
 
 
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
 def start(folder, text):
     """Write one deck into its folder and start ngspice on it."""
     with open(os.path.join(folder, "run.sp"), "w") as stream:
         stream.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log"), "w") as log, RUNNING_LOCK:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        RUNNING.add(process)
+    return process
 
 
 def finish(folder, process):
     """Wait for a run; any ngspice error in its log fails the bench."""
-    if process.wait() or ERROR.search(open(os.path.join(folder, "run.log"), errors="replace").read()):
+    code = process.wait()
+    with RUNNING_LOCK:
+        RUNNING.discard(process)
+    if code or ERROR.search(open(os.path.join(folder, "run.log"), errors="replace").read()):
         raise RuntimeError(f"ngspice failed in {folder}: see run.log")
 
 
@@ -221,51 +303,61 @@ def simulate(folder, text):
     finish(folder, start(folder, text))
 
 
-def readings(runs, fallback=False):
-    """Run the frames of one bench side by side and return the figures of each by name.
-    runs maps a name to (schedule, signal, cdet, signal_start). With fallback, each frame also
-    runs with FALLBACK_TRTOL beside the first, and the figures come from the first run that
-    reaches the read-out; the other one is then stopped."""
-    started = {}
-    for name, (schedule, signal, cdet, signal_start) in runs.items():
-        state = initial_state(run_folder(name), schedule, signal, cdet, signal_start)
-        started[name] = []
-        for trtol in (TRTOL, FALLBACK_TRTOL) if fallback else (TRTOL,):
-            folder = run_folder(name if trtol == TRTOL else f"{name}_trtol{trtol}")
-            text = deck(folder, schedule, signal, cdet, signal_start, state=state, trtol=trtol)
-            started[name].append((folder, trtol, start(folder, text)))
-    found = {}
-    for name, attempts in started.items():
-        folder, trtol = finish_first(attempts)
+def jobs():
+    """ngspice runs that one bench keeps busy at once, from FRAME_JOBS."""
+    value = os.environ.get("FRAME_JOBS", "1")
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"FRAME_JOBS is {value!r}, not a whole number of at least 1")
+    return int(value)
+
+
+def run_all(tasks):
+    """Call every task, each of which runs ngspice one run at a time, with at most jobs()
+    of them at once, and return their results by name. The first failure stops the runs
+    still going and is raised."""
+    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
+        futures = {pool.submit(task): name for name, task in tasks.items()}
+        done, waiting = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        failed = [future for future in done if future.exception()]
+        if failed:
+            for future in waiting:
+                future.cancel()
+            with RUNNING_LOCK:
+                for process in RUNNING:
+                    process.kill()
+            raise failed[0].exception()
+    return {name: future.result() for future, name in futures.items()}
+
+
+def frame_task(name, schedule, signal, cdet, threshold, signal_start=0.0):
+    """One frame from its own reset state to its read-out figures, counts and notices."""
+    def task():
+        folder = run_folder(name)
+        simulate(folder, deck(folder, schedule, signal, cdet, threshold, signal_start))
         time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
-        found[name] = frame_post.figures(runs[name][0], time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
-        found[name]["cpu_s"] = frame_post.cpu_seconds(os.path.join(folder, "run.log"))
-        found[name]["trtol"] = trtol
+        found = frame_post.figures(schedule, time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
+        log = open(os.path.join(folder, "run.log"), errors="replace").read()
+        return {**found, **frame_post.cost(log, max(found["pulses"], 1)), "time_reversals": frame_post.time_reversals(log)}
+    return task
+
+
+def readings(runs, threshold):
+    """Figures of each frame by name; runs maps a name to (schedule, signal, cdet,
+    signal_start)."""
+    return run_all({name: frame_task(name, schedule, signal, cdet, threshold, signal_start)
+                    for name, (schedule, signal, cdet, signal_start) in runs.items()})
+
+
+def checked(found):
+    """The frames' figures, once every reading agrees with its own comparator pulses.
+    The Icarus shim reports a time reversal when ngspice rejects a point past a logic
+    event. The notice alone fails nothing, because the read-out check shows whether the
+    register kept the right state, so the notices are only counted."""
+    wrong = {name: figures["readout_errors"] for name, figures in found.items() if figures["readout_errors"]}
+    if wrong:
+        raise ValueError("read-out differs from the comparator pulses in " +
+                         ", ".join(f"{name} by {errors}" for name, errors in wrong.items()))
     return found
-
-
-def finish_first(attempts):
-    """The folder and trtol of the first of the runs that finishes without an error; the runs
-    still going are stopped. All failing fails."""
-    waiting = list(attempts)
-    while waiting:
-        ended = [attempt for attempt in waiting if attempt[2].poll() is not None]
-        if not ended:
-            sleep(5)
-            continue
-        folder, trtol, process = ended[0]
-        waiting.remove(ended[0])
-        try:
-            finish(folder, process)
-        except RuntimeError:
-            if not waiting:
-                raise
-            continue
-        for _, _, other in waiting:
-            other.kill()
-            other.wait()
-        return folder, trtol
-    raise RuntimeError("no run was started")
 
 
 def percent_error(value, reference):
@@ -317,25 +409,43 @@ def code_for(level, current, wanted):
 # The first acquisition lasts 4 us so that the sink has settled from the offset refresh of
 # communication A before count falls: at ss_cold it needs about 2.7 us to come within 2 nA,
 # and the sink's excursion in communication B is read against that settled level.
-FRAME_FIRST_ACQUISITION = 4e-6
+FIRST_ACQUISITION = 4e-6
+FRAME = 96e-6
 
 
 def frame(offset_word):
     """One frame at 1.00 uA over the dark current, words loaded serially, count read out. The
     offset word is the dark code at the corner, which at tt is the nominal word."""
-    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=FRAME_FIRST_ACQUISITION)
-    found = readings({"frame": (schedule, 1e-6, 15e-12, 0.0)}, fallback=True)["frame"]
-    return {"offset_word": offset_word, **found, "cpu_s_per_pulse": found["cpu_s"] / max(found["pulses"], 1)}
+    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=FIRST_ACQUISITION)
+    found = readings({"frame": (schedule, 1e-6, 15e-12, 0.0)}, clear_threshold())["frame"]
+    return {"offset_word": offset_word, **found}
+
+
+# det must settle from the offset refresh of communication A with 15 pF as with 1 pF, so
+# that the two readings differ only by the charge that det stores in communication B
+INPUT_CAP_FIRST_ACQUISITION = 12e-6
 
 
 def input_capacitance(offset_word):
-    """Two consecutive frames at 500 nA, with 15 pF and with 1 pF: a first acquisition, the
-    communication in which det stores its charge, and the measured acquisition."""
-    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=12e-6)
-    found = readings({"cdet_15p": (schedule, 500e-9, 15e-12, 0.0), "cdet_1p": (schedule, 500e-9, 1e-12, 0.0)})
+    """500 nA with 15 pF and with 1 pF, the signal flowing from the start: a short first
+    acquisition, the communication in which det stores its charge while pulses are blanked,
+    and the measured acquisition."""
+    schedule = Schedule(offset_word, GAIN_WORD, first_acquisition=INPUT_CAP_FIRST_ACQUISITION)
+    found = checked(readings({"cdet_15p": (schedule, 500e-9, 15e-12, 0.0), "cdet_1p": (schedule, 500e-9, 1e-12, 0.0)},
+                             clear_threshold()))
     large, small = found["cdet_15p"]["reading"], found["cdet_1p"]["reading"]
     return {"offset_word": offset_word, "reading_15p": large, "reading_1p": small,
-            "error_pct": percent_error(large, small)}
+            "error_pct": percent_error(large, small), **costs(found)}
+
+
+def costs(found):
+    """Cost of each frame, and the notices of all of them."""
+    figures = {}
+    for name, each in found.items():
+        for figure in ("pulses", "iterations", "evaluations_per_pulse", "cpu_s"):
+            figures[f"{name}_{figure}"] = each[figure]
+    figures["time_reversals"] = sum(each["time_reversals"] for each in found.values())
+    return figures
 
 
 def linearity_figures(dark, low, high, acquisition):
@@ -351,33 +461,62 @@ def linearity_figures(dark, low, high, acquisition):
     }
 
 
-DARK_CONFIRM = (8, 64)
+# dark reading aimed at, counts a code and the sane range, all over a 96 us acquisition
+DARK_TARGET = 32
+COUNTS_PER_CODE = 4.7
+DARK_RANGE = (8, 64)
+
+
+def corrected_code(code, reading, acquisition=FRAME):
+    """One secant step from the confirming dark reading toward DARK_TARGET. A larger code
+    sinks more current and lowers the reading. A reading of 0 or full scale is clipped and
+    says nothing about the size of the step."""
+    scale = acquisition / FRAME
+    if not 0 < reading < 2**10 - 1:
+        raise ValueError(f"the confirming dark frame at offset code {code} reads {reading} counts, "
+                         "a clipped reading from which no code can be found")
+    corrected = code + int(round((reading - DARK_TARGET * scale) / (COUNTS_PER_CODE * scale)))
+    if not 0 <= corrected < 2**10:
+        raise ValueError(f"the confirming dark frame reads {reading} counts, which moves offset code {code} to {corrected}")
+    return corrected
+
+
 SIGNAL_SETTLE = 10e-6
 PHASES = ("offset", "gain")
 
 
-def linearity(offset_word, acquisition=96e-6):
-    """Dark, 100 nA and 1.00 uA readings in each refresh phase: the measured acquisition
-    follows the refresh of one hold and comes one frame after the refresh of the other. The
-    first acquisition sees the signal only over its last SIGNAL_SETTLE, so that det has settled
-    at the signal before the measured frame."""
-    offset_word = offset_word if offset_word is not None else dark_code()
+def linearity(offset_word=None, acquisition=FRAME):
+    """Dark, 100 nA and 1.00 uA readings in each refresh phase, with the offset code from the
+    sweep corrected by one confirming dark frame. The measured acquisition follows the refresh
+    of one hold and comes one whole frame after the refresh of the other. The first
+    acquisition is dark but for its last SIGNAL_SETTLE, so that det has settled at the signal
+    before the measured frame."""
+    threshold = clear_threshold()
+    sweep_code = offset_word if offset_word is not None else dark_code()
+    confirm = Schedule(sweep_code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITION)
+    found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
+    code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition)
+
     runs = {}
     for phase in PHASES:
-        schedule = Schedule(offset_word, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
+        schedule = Schedule(code, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
         onset = schedule.first_count[1] - SIGNAL_SETTLE
         for name, signal in (("dark", 0.0), ("signal_100n", 100e-9), ("signal_1u", 1e-6)):
             runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, onset)
-    return {"offset_word": offset_word, **phase_figures(readings(runs), acquisition)}
+    found.update(checked(readings(runs, threshold)))
+    return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
+            "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}
 
 
 def phase_figures(found, acquisition):
     """Linearity in each refresh phase from its own dark frame, and the worse of the two."""
+    scale = acquisition / FRAME
     figures = {}
     for phase in PHASES:
         dark = found[f"{phase}_dark"]["reading"]
-        if not DARK_CONFIRM[0] <= dark <= DARK_CONFIRM[1]:
-            raise ValueError(f"the dark frame after the {phase} refresh reads {dark}, outside {DARK_CONFIRM}")
+        if not DARK_RANGE[0] * scale <= dark <= DARK_RANGE[1] * scale:
+            raise ValueError(f"the dark frame after the {phase} refresh reads {dark} counts with the corrected code, "
+                             f"outside {DARK_RANGE[0] * scale:g} to {DARK_RANGE[1] * scale:g}")
         each = linearity_figures(dark, found[f"{phase}_signal_100n"]["reading"], found[f"{phase}_signal_1u"]["reading"], acquisition)
         figures.update({f"{phase}_{name}": value for name, value in each.items()})
     figures["error_pct"] = max(figures[f"{phase}_error_pct"] for phase in PHASES)
@@ -394,7 +533,7 @@ def main():
     elif args.bench == "input_cap":
         found = input_capacitance(args.offset_word if args.offset_word is not None else dark_code())
     else:
-        found = linearity(args.offset_word, 96e-6 if args.bench == "linearity" else 46e-6)
+        found = linearity(args.offset_word, FRAME if args.bench == "linearity" else 46e-6)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

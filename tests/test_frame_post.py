@@ -93,13 +93,58 @@ def test_missing_data_fails(tmp_path):
         frame_post.read_columns(tmp_path / "absent.txt", 3)
 
 
-def test_cpu_time_is_read(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 12.5\n")
-    assert frame_post.cpu_seconds(log) == 12.5
-    log.write_text("nothing here\n")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def slice_log():
+    with open(os.path.join(CASES, "slice_tt_rusage.log")) as stream:
+        return stream.read()
+
+
+def test_counts_from_a_real_log():
+    found = frame_post.solver_counts(slice_log())
+    assert found["iterations"] == 29243
+    assert found["transistors"] == 200
+    assert found["cpu_s"] == pytest.approx(31.2619)
+
+
+def test_cost_a_pulse():
+    found = frame_post.cost(slice_log(), 23)
+    assert found["iterations_per_pulse"] == pytest.approx(29243 / 23)
+    assert found["evaluations_per_pulse"] == pytest.approx(29243 * 200 / 23)
+    assert found["cpu_s_per_pulse"] == pytest.approx(31.2619 / 23)
     with pytest.raises(ValueError):
-        frame_post.cpu_seconds(log)
+        frame_post.cost(slice_log(), 0)
+
+
+def test_total_iterations_are_not_taken_for_transient_ones():
+    text = slice_log().replace("Transient iterations = 29243", "Transient iterations = 100")
+    assert frame_post.solver_counts(text)["iterations"] == 100
+
+
+def test_log_without_counts_fails():
+    text = slice_log()
+    for missing in ("Transient iterations = 29243", "Circuit Inventory", "Total analysis time (seconds)"):
+        with pytest.raises(ValueError):
+            frame_post.solver_counts(text.replace(missing, "cut"))
+    with pytest.raises(ValueError):
+        frame_post.solver_counts(text.replace("PSP103VA: 200", "BSIM4: 200"))
+    with pytest.raises(ValueError):
+        frame_post.solver_counts("")
+
+
+def test_time_reversal_notices_are_counted():
+    notice = "Error: time reversal (4.103911e-05->4.103902e-05) in Icarus Shim VPI!\n"
+    assert frame_post.time_reversals(slice_log()) == 0
+    assert frame_post.time_reversals(notice + slice_log() + notice) == 2
+    assert frame_post.time_reversals("Error: time step too small\n") == 0
+
+
+def test_rising_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 0.0, 1.2, 1.2, 0.3, 0.9])
+    assert frame_post.rising_times(time, value, 0.6).tolist() == pytest.approx([1.5, 4.5])
+    assert frame_post.rising_times(time, value[::-1], 0.6).tolist() == pytest.approx([4 / 3])
 
 
 def test_words_out_of_range_fail():

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -82,7 +83,7 @@ def test_each_phase_uses_its_own_dark_frame():
     assert found["gain_dark_reading"] == 40
 
 
-def test_unconfirmed_dark_code_fails():
+def test_dark_frame_outside_its_range_fails():
     with pytest.raises(ValueError):
         frames.phase_figures(phase_readings((0, 70, 700), (32, 104, 752)), 96e-6)
     with pytest.raises(ValueError):
@@ -134,28 +135,139 @@ def test_nodes_kept_for_the_frame():
     assert not frames.keep_node("vdd")
 
 
-def _run(tmp_path, name, log, command):
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "run.log").write_text(log)
-    return str(folder), subprocess.Popen(command)
+def test_dark_code_moves_toward_the_target():
+    assert frames.corrected_code(723, 80) == 723 + 10
+    assert frames.corrected_code(723, 13) == 723 - 4
+    assert frames.corrected_code(723, 32) == 723
 
 
-def test_first_finished_run_is_taken_and_the_other_stopped(tmp_path):
-    slow, slow_process = _run(tmp_path, "slow", "done\n", ["sleep", "30"])
-    quick, quick_process = _run(tmp_path, "quick", "done\n", ["true"])
-    assert frames.finish_first([(slow, 7, slow_process), (quick, 1, quick_process)]) == (quick, 1)
-    assert slow_process.poll() is not None
+def test_dark_code_step_scales_with_the_acquisition():
+    assert frames.corrected_code(723, 40, acquisition=48e-6) == 723 + 10
 
 
-def test_a_stopped_run_gives_way_to_the_other(tmp_path):
-    stopped, stopped_process = _run(tmp_path, "stopped", "doAnalyses: TRAN:  Timestep too small\n", ["true"])
-    later, later_process = _run(tmp_path, "later", "done\n", ["sleep", "1"])
-    assert frames.finish_first([(stopped, 7, stopped_process), (later, 1, later_process)]) == (later, 1)
+def test_clipped_or_impossible_dark_reading_fails():
+    for reading in (0, 1023, 1024, -3):
+        with pytest.raises(ValueError):
+            frames.corrected_code(723, reading)
+    with pytest.raises(ValueError):
+        frames.corrected_code(1020, 200)
+    with pytest.raises(ValueError):
+        frames.corrected_code(2, 2)
 
 
-def test_all_runs_stopped_fails(tmp_path):
-    first, first_process = _run(tmp_path, "first", "Timestep too small\n", ["true"])
-    second, second_process = _run(tmp_path, "second", "done\n", ["false"])
+def test_readout_errors_fail_the_frames():
+    good = {"reading": 40, "readout_errors": 0}
+    assert frames.checked({"dark": good}) == {"dark": good}
+    with pytest.raises(ValueError, match="signal_1u by 3"):
+        frames.checked({"dark": good, "signal_1u": {"reading": 700, "readout_errors": 3}})
+
+
+def test_costs_of_each_frame_and_all_notices():
+    each = {"pulses": 100, "iterations": 9e4, "evaluations_per_pulse": 1.8e5, "cpu_s": 110.0}
+    found = frames.costs({"a": {**each, "time_reversals": 2}, "b": {**each, "pulses": 7, "time_reversals": 1}})
+    assert found["time_reversals"] == 3
+    assert found["a_pulses"] == 100 and found["b_pulses"] == 7
+    assert found["b_evaluations_per_pulse"] == 1.8e5
+
+
+def test_threshold_of_a_falling_output():
+    level = np.linspace(0, 1.2, 121)
+    output = 1.2 / (1 + np.exp((level - 0.7) / 0.02))
+    assert frames.falling_crossing(level, output, 0.6) == pytest.approx(0.7, abs=1e-3)
+    assert frames.falling_crossing(level, output, 0.3) > 0.7
+
+
+def test_output_that_does_not_fall_fails():
+    level = np.linspace(0, 1.2, 121)
+    with pytest.raises(ValueError):
+        frames.falling_crossing(level, np.full_like(level, 1.2), 0.6)
+    with pytest.raises(ValueError):
+        frames.falling_crossing(level, level, 0.6)
+
+
+def test_ports_of_a_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other a b\n.ends other\n"
+                       ".SUBCKT reset_path vdd vss cmp\n+ count vbn w=1u\nxm a b c d sg13_lv_nmos\n.ends reset_path\n")
+    assert frames.subckt_ports("reset_path", netlist) == ["vdd", "vss", "cmp", "count", "vbn"]
+    with pytest.raises(ValueError):
+        frames.subckt_ports("comparator", netlist)
+
+
+def test_guard_is_centred_on_the_clear_threshold():
+    lines = "\n".join(frames.SOLVER.netlist_lines(0.6879))
+    assert f"tanh((v({frames.TIMING})-0.6879)/0.1)" in lines
+    assert f"tanh((v({frames.CMP})-{{vdd/2}})/0.15)" in lines
+    assert ".option klu" in lines
+
+
+def test_trtol_above_one_is_kept_through_xtrtol():
+    control = frames.SOLVER.control_lines(100e-6)
+    assert control[0] == "set xtrtol=7"
+    assert control[1] == "option method=gear reltol=0.0001 trtol=7"
+    assert control[-1] == "tran 1e-08 1.000000e-04 0 1e-09"
+    reference = frames.REFERENCE.control_lines(100e-6)
+    assert not any("xtrtol" in line for line in reference)
+    assert "option method=gear reltol=1e-05 trtol=1" in reference
+
+
+def test_errors_in_a_log_but_not_time_reversal_notices():
+    assert frames.ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 8.39e-05\n")
+    assert frames.ERROR.search("Error: no such vector v(xpix.cmp)\n")
+    assert not frames.ERROR.search("Error: time reversal (4.1e-05->4.09e-05) in Icarus Shim VPI!\n")
+
+
+def test_frame_jobs_from_the_environment(monkeypatch):
+    monkeypatch.delenv("FRAME_JOBS", raising=False)
+    assert frames.jobs() == 1
+    monkeypatch.setenv("FRAME_JOBS", "3")
+    assert frames.jobs() == 3
+    for value in ("0", "two", "-1", ""):
+        monkeypatch.setenv("FRAME_JOBS", value)
+        with pytest.raises(ValueError):
+            frames.jobs()
+
+
+def test_all_tasks_run_and_give_their_results(monkeypatch):
+    monkeypatch.setenv("FRAME_JOBS", "2")
+    found = frames.run_all({name: (lambda value=value: value * 2) for name, value in (("a", 1), ("b", 2), ("c", 3))})
+    assert found == {"a": 2, "b": 4, "c": 6}
+
+
+def test_a_failed_run_stops_the_others(monkeypatch):
+    monkeypatch.setenv("FRAME_JOBS", "2")
+    started = []
+
+    def long_run():
+        process = subprocess.Popen(["sleep", "60"])
+        with frames.RUNNING_LOCK:
+            frames.RUNNING.add(process)
+        started.append(process)
+        process.wait()
+        return "long"
+
+    def failing_run():
+        while not started:
+            time.sleep(0.05)
+        raise RuntimeError("ngspice failed in stopped: see run.log")
+
+    begun = time.monotonic()
+    with pytest.raises(RuntimeError, match="stopped"):
+        frames.run_all({"long": long_run, "failing": failing_run})
+    assert time.monotonic() - begun < 30
+    assert started[-1].poll() is not None
+
+
+def test_each_frame_gets_its_signal_onset_and_the_threshold(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FRAME_JOBS", "1")
+    given = {}
+
+    def deck(folder, schedule, signal, cdet, threshold, signal_start=0.0, **_):
+        given[os.path.basename(folder)] = (signal, cdet, threshold, signal_start)
+        raise RuntimeError("stop before ngspice")
+
+    monkeypatch.setattr(frames, "deck", deck)
     with pytest.raises(RuntimeError):
-        frames.finish_first([(first, 7, first_process), (second, 1, second_process)])
+        frames.readings({"late": ("schedule", 1e-6, 15e-12, 88e-6)}, 0.688)
+    assert given["late"] == (1e-6, 15e-12, 0.688, 88e-6)
