@@ -32,7 +32,7 @@ OFFSET_HOLD = ("xpix.ofs_hold", "xpix.ofs_gate")
 GAIN_HOLD = ("xpix.gain_hold", "xpix.gain_gate")
 LOGIC = "xpix.xlogic"
 RESET_PATH = "reset_path"
-RESET_PATH_INPUTS = {"vdd": "{vdd}", "vss": "0", "cmp": "0", "count": "{vdd}", "full": "0", "vbn": "0.3"}
+RESET_PATH_INPUTS = {"vdd": "{vdd}", "cmp": "0", "count": "{vdd}", "full": "0", "vbn": "0.3"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,13 +77,13 @@ def clear_threshold(folder_name="clear_threshold"):
     """Level of the timing node at which the clear inverter's output crosses mid-supply,
     from a DC sweep of the reset path alone with that node forced."""
     instance = TIMING.split(".")[1]
-    ports = [RESET_PATH_INPUTS.get(port, port) if port == "vss" else port for port in subckt_ports(RESET_PATH)]
+    ports = ["0" if port == "vss" else port for port in subckt_ports(RESET_PATH)]
     folder = run_folder(folder_name)
     simulate(folder, "\n".join([
         "* clear inverter threshold",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        *(f"v{port} {port} 0 {level}" for port, level in RESET_PATH_INPUTS.items() if port != "vss"),
+        *(f"v{port} {port} 0 {level}" for port, level in RESET_PATH_INPUTS.items()),
         f"{instance} {' '.join(ports)} {RESET_PATH}",
         f"vtiming {inside(TIMING)} 0 0",
         ".csparam supply={vdd}",
@@ -278,14 +278,18 @@ def run_folder(name):
 
 RUNNING = set()
 RUNNING_LOCK = threading.Lock()
+STOPPING = threading.Event()
 
 
 def start(folder, text):
     """Write one deck into its folder and start ngspice on it."""
-    with open(os.path.join(folder, "run.sp"), "w") as stream:
-        stream.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log, RUNNING_LOCK:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with RUNNING_LOCK:
+        if STOPPING.is_set():
+            raise RuntimeError(f"{folder} not started, another run of the bench has failed")
+        with open(os.path.join(folder, "run.sp"), "w") as stream:
+            stream.write(text)
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         RUNNING.add(process)
     return process
 
@@ -315,6 +319,7 @@ def run_all(tasks):
     """Call every task, each of which runs ngspice one run at a time, with at most jobs()
     of them at once, and return their results by name. The first failure stops the runs
     still going and is raised."""
+    STOPPING.clear()
     with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         futures = {pool.submit(task): name for name, task in tasks.items()}
         done, waiting = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
@@ -323,6 +328,7 @@ def run_all(tasks):
             for future in waiting:
                 future.cancel()
             with RUNNING_LOCK:
+                STOPPING.set()
                 for process in RUNNING:
                     process.kill()
             raise failed[0].exception()

@@ -1,6 +1,4 @@
-"""Pulse period of whole-pixel acquisition slices at 100 nA and 1.00 uA, at the frame decks'
-solver and at the reference solver (reltol 1e-5, trtol 1, the same guard), with the cost a
-pulse at the frame decks' solver. Options change the solver under test."""
+"""Acquisition slices of the whole pixel at a solver under test and at the reference solver."""
 
 import argparse
 import dataclasses

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -271,3 +272,26 @@ def test_each_frame_gets_its_signal_onset_and_the_threshold(monkeypatch, tmp_pat
     with pytest.raises(RuntimeError):
         frames.readings({"late": ("schedule", 1e-6, 15e-12, 88e-6)}, 0.688)
     assert given["late"] == (1e-6, 15e-12, 0.688, 88e-6)
+
+
+def test_no_run_starts_once_the_bench_has_failed(monkeypatch, tmp_path):
+    monkeypatch.setenv("FRAME_JOBS", "2")
+    release = threading.Event()
+
+    def later_run():
+        release.wait(10)
+        frames.start(str(tmp_path), "* stand-in\n")
+
+    def failing_run():
+        raise RuntimeError("ngspice failed in first: see run.log")
+
+    def watcher():
+        while not frames.STOPPING.is_set():
+            time.sleep(0.01)
+        release.set()
+
+    frames.STOPPING.clear()
+    threading.Thread(target=watcher, daemon=True).start()
+    with pytest.raises(RuntimeError, match="first"):
+        frames.run_all({"later": later_run, "failing": failing_run})
+    assert not (tmp_path / "run.log").exists()

@@ -1,9 +1,22 @@
 # Whole-pixel frame far over its simulation budget
 
-A frame costs about 4.5 CPU seconds a pulse at tt (slice bench), against 1.2 s in the plan,
-so a frame of about 750 counts takes close to an hour. The first cut took 5.7 s a pulse with
-about 292 transistors. Three changes were made and measured on a 3 us acquisition slice
-with iterations counted by ngspice:
+A frame is budgeted at 170,000 device evaluations a pulse at every corner, where an
+evaluation is one transistor in one Newton iteration. The frame and slice benches count
+both from ngspice itself: Newton iterations of the transient from `rusage all`, and
+transistors from `inventory`, which lists every PSP instance of the deck, the kit buffer
+cells of the logic view included (200 in the present pixel). CPU seconds are printed beside
+them but judge nothing, because the same slice of 30,791 iterations took 25 to 86 s with the
+host's load.
+
+The kept settings cost 1,460 iterations a pulse at tt, 1,521 at ss_cold and 1,426 at
+ff_hot on the 1.00 uA slice, which is 292,000, 304,000 and 285,000 evaluations a pulse. The
+frame at tt took 1,508 iterations and 302,000 evaluations a pulse over its 768 pulses, with
+its three communication phases. The budget is missed by a factor of about 1.8.
+
+## Circuit changes
+
+The first cut took 5.7 s a pulse with about 292 transistors. Measured on a 3 us acquisition
+slice with iterations counted by ngspice:
 
 | Change | Newton iterations a pulse | Result |
 |---|---|---|
@@ -12,46 +25,107 @@ with iterations counted by ngspice:
 | reset path rebuilt as two chains of early and late gates | 1990 | 12% more iterations than the old structure, dropped |
 | switch drive reduced to s_int, s_az and s_in from one skewed nor | 1875 | kept, 6% fewer |
 | bench-driven logic pins as wire loads instead of kit buffers | | kept, 192 transistors in all |
+| one-shot timing node discharged by a switched vbn sink in place of a 0.15u/20u device that bootstrapped it (doc/failures/oneshot_timing_device_energy.md) | 13% fewer on a 0.6 us deck | kept |
 
-About 390 accepted time points fall in each pulse, a third of them in the 2 ns around each of
-the two switching sequences, where the step stays near 5 to 10 ps across about 30 gate
-edges. A third of the time points are rejected. Faster or slower edges do not change the
-count much, because a step that resolves an edge scales with the edge.
+About 270 accepted time points fall in each pulse at 1.00 uA, most of them in the 2 ns
+around the decision and around each of the two switching sequences, where the step stays
+near 5 to 30 ps across about 30 gate edges. A fifth of the time points are rejected, and each
+point takes about 3.7 Newton iterations. Faster or slower edges do not change the count
+much, because a step that resolves an edge scales with the edge.
 
-Solver settings were measured against reltol 1e-5 on the same slice (runs/solver.txt):
+## Solver settings
 
-| Setting | Iterations | Period against reltol 1e-5 |
-|---|---|---|
-| gear, reltol 1e-4, 2 ns step limit (kept) | 1 | within 0.01% |
-| gear, reltol 1e-3 | 0.69 | stopped with timestep too small |
-| gear, reltol 1e-3, 10 ns step limit | 0.58 | 3.4% short |
-| trap, reltol 1e-3 | | "time reversal" errors from the Icarus shim void the run |
-| gear with xtrtol 7 | 1.00 | no change, because the configuration set trtol=1 itself, so there was nothing for xtrtol to keep |
-| gear with a 4 ns or 10 ns step limit | 0.97, 0.95 | kept at 2 ns for the comparator decisions |
-| logic as kit gates instead of d_cosim | 1.36 with 400 more devices | XSPICE does not cause the rejected points |
+Every setting below was run on the acquisition slices of the slice bench (3.2 us at
+1.00 uA, 16 us at 100 nA, from the reset state) and compared with gear at reltol 1e-5 and
+trtol 1 with the same guard. A setting may be kept only where the mean period agrees within
+0.2% at every corner and at both signals. Unless stated, each row is gear at reltol 1e-4,
+trtol 7 through xtrtol, KLU, a 2 ns step limit and the guard of doc/failures/frame_timestep.md
+with both terms 0.15 V wide. Iterations and evaluations are a pulse at 1.00 uA, and the error
+is the signed period error at 1.00 uA and at 100 nA.
 
-A later round on the same slice, with the frame decks' present solver (doc/failures/frame_timestep.md):
+| Setting | Corner | Iterations | Evaluations | Error at 1.00 uA, 100 nA |
+|---|---|---|---|---|
+| as stated | tt | 1271 | 254,000 | +0.038%, +0.065% |
+| as stated | ss_cold | 1346 | 269,000 | +0.270%, +0.043% |
+| as stated | ff_hot | 1240 | 248,000 | +0.137%, +0.163% |
+| 5 ns step limit | tt | 1260 | 252,000 | +0.053%, +0.065% |
+| 10 ns step limit | tt | 1225 | 245,000 | +0.015%, +0.059% |
+| 1.5 ns step limit | ss_cold | 1399 | 280,000 | +0.162% |
+| 1 ns step limit | tt | 1398 | 280,000 | +0.009%, +0.071% |
+| 1 ns step limit | ss_cold | 1513 | 303,000 | +0.052%, +0.050% |
+| 1 ns step limit | ff_hot | 1349 | 270,000 | +0.189%, +0.132% |
+| trtol 3 | ss_cold | 1666 | 333,000 | +0.203% |
+| trtol 10 | tt | 1195 | 239,000 | +0.008%, +0.098% |
+| trtol 15 | tt | 1113 | 223,000 | +0.020% |
+| trtol 20 | tt | 1065 | 213,000 | +0.020%, 8 time reversal notices |
+| trtol 15, 5 ns step limit | tt | 1093 | 219,000 | +0.045%, +0.170% |
+| trtol 20, 10 ns step limit | tt | 975 | 195,000 | -0.190%, +0.270% |
+| trtol 20, reltol 1.5e-4 | tt | stopped at 2.78 us | | +0.270% at 100 nA |
+| reltol 5e-5 | ss_cold | 1622 | 324,000 | +0.222% |
+| reltol 1.5e-4 | tt | 1164 | 233,000 | -0.007% |
+| reltol 2e-4 | tt | 1120 | 224,000 | +0.049%, +0.227% |
+| chgtol 3e-14 | tt | 1141 | 228,000 | -0.025% |
+| chgtol 1e-13 | tt | 1032 | 206,000 | -0.140% |
+| chgtol 1e-13, trtol 15 | tt | 978 | 196,000 | -0.103% |
+| trtol 15, chgtol 5e-14 | tt | 1048 | 210,000 | -0.052% |
+| trtol 20, chgtol 3e-14 | tt | 997 | 199,000 | -0.011% |
+| trtol 20, chgtol 3e-14 | ss_cold | 1039 | 208,000 | +0.228%, +0.100% |
+| trtol 20, chgtol 3e-14 | ff_hot | 1116 | 223,000 | +1.006%, +0.502% |
+| 1 ns step limit, chgtol 3e-14 | ss_cold | 1394 | 279,000 | +0.020% |
+| 1 ns step limit, chgtol 3e-14 | ff_hot | 1230 | 246,000 | +0.298%, +0.158% |
+| 1 ns step limit, trtol 15 | ss_cold | 1355 | 271,000 | +0.045%, 6 notices |
+| 1 ns step limit, trtol 20, chgtol 3e-14 | ss_cold | 1196 | 239,000 | +0.038% |
+| 1 ns step limit, trtol 20, chgtol 3e-14 | ff_hot | 1636 | 327,000 | +0.776%, +0.658% |
+| 1 ns step limit, trtol 20, chgtol 1e-13 | ff_hot | 1249 | 250,000 | +0.983%, +0.652% |
+| abstol 1e-10 | tt | 1234 | 247,000 | +0.032% |
+| Sparse in place of KLU | tt | 1276 | 255,000 | +0.038% |
+| itl4 6 or 20, maxord 3 | tt | 1271 | 254,000 | no change at all |
+| guard 0.25 V wide | tt | 1232 | 246,000 | +0.083% |
+| guard capacitor 3 fF | tt | 1080 | 216,000 | +0.193% |
+| guard capacitor 1 fF | tt | 1204 | 241,000 | +0.307% |
+| guard term on vint against gain_gate, 20 mV | ss_cold | 1436 | 287,000 | +0.305% |
+| guard term on vint against gain_gate, 50 mV | ss_cold | 1381 | 276,000 | +0.308% |
+| the same with a 5 ns step limit | ss_cold | 1312 | 262,000 | +0.533% |
+| trap | tt | 955 | 191,000 | +0.020%, +0.032%, 4 notices |
+| trap | ss_cold | stopped | | |
+| trap, reltol 1.5e-4 | tt | 893 | 179,000 | +0.018%, +0.022%, 32 notices |
+| trap, reltol 1.5e-4 | ss_cold | 907 | 181,000 | -0.143%, +0.014% |
+| trap, reltol 1.5e-4 | ff_hot | 923 | 185,000 | -0.084%, +0.344% |
+| trap, reltol 2e-4 | tt | 794 | 159,000 | -0.154%, +0.035% |
+| trap, reltol 2e-4, trtol 5 | tt | 955 | 191,000 | +0.020%, +0.017% |
+| trap, reltol 3e-4 | tt | 546 | 109,000 | -5.53%, -6.74% |
+| trap, trtol 10 | tt | 936 | 187,000 | +0.016%, stopped at 100 nA |
+| trap, trtol 15 | tt | 745 | 149,000 | -0.427%, +0.018% |
+| trap, 4 ns step limit | tt | 897 | 179,000 | -0.861%, +0.019% |
+| trap, 10 ns step limit | tt | 866 | 173,000 | -1.035%, -0.349% |
+| trap, trtol 10, 10 ns step limit | tt | 619 | 124,000 | -3.23%, stopped at 100 nA |
+| trap, reltol 1.5e-4, 4 ns step limit | tt | 818 | 164,000 | -0.149%, -0.034% |
+| trap, reltol 1.5e-4, trtol 10 | tt | 729 | 146,000 | -0.634%, +0.022% |
+| trap, reltol 2e-4, guard 0.25 V wide | tt | 695 | 139,000 | -0.796%, -0.129% |
+| trap, chgtol 3e-14 | tt | 894 | 179,000 | +0.107% |
+| trap, chgtol 2e-14, reltol 1.5e-4 | tt | 793 | 159,000 | -0.610% |
+| trap, chgtol 2e-14, trtol 10 | tt | 846 | 169,000 | -0.291% |
+| trap, xmu 0.4, reltol 2e-4 | tt | 913 | 183,000 | -0.078%, 23 notices |
+| trap, xmu 0.45, reltol 2e-4 | tt | 846 | 169,000 | -0.072%, 22 notices |
+| trap, xmu 0.4, chgtol 2e-14, reltol 1.5e-4 | tt | stopped at 2.39 us | | |
+| timing term 0.1 V wide (kept) | tt | 1326 | 265,000 | +0.026%, +0.018% |
+| timing term 0.1 V wide | ss_cold | 1351 | 270,000 | +0.245%, +0.018% |
+| timing term 0.1 V wide | ff_hot | 1332 | 266,000 | +0.045%, +0.065% |
+| timing term 0.1 V wide, 1.25 ns step limit | ss_cold | 1455 | 291,000 | +0.080% |
+| timing term 0.1 V wide, 1.5 ns step limit | ss_cold | 1404 | 281,000 | +0.131% |
+| timing term 0.1 V wide, 1 ns step limit (kept) | tt | 1460 | 292,000 | +0.025%, +0.020% |
+| the same | ss_cold | 1521 | 304,000 | +0.020%, +0.022% |
+| the same | ff_hot | 1426 | 285,000 | +0.111%, +0.065% |
+| the same, slice bench with its reference also at 1 ns | tt | 1460 | 292,000 | 0.030%, 0.019% |
+| the same | ss_cold | 1521 | 304,000 | 0.055%, 0.021% |
+| the same | ff_hot | 1426 | 285,000 | 0.102%, 0.066% |
 
-| Setting | Iterations | Period against reltol 1e-5 |
-|---|---|---|
-| gear, reltol 1e-4, trtol 7 kept through xtrtol, KLU | 0.77 | within 0.04% at every corner |
-| the same with reltol 3e-4 | 0.57 | 0.07% short at tt, 0.72% short at ff_hot: rejected |
-| the same with reltol 1e-3 | 0.30 | 0.77% short at tt: rejected |
-| trtol 7 and KLU with the step guard (kept) | 0.93 | within 0.02% (runs/solver.txt) |
+Settings that loosen the truncation error (trtol, reltol, chgtol) miss the decision at
+ss_cold and the pulse width at ff_hot, where the one-shot ends up to 0.15 ns late. trap is
+cheaper at tt but stops at ss_cold and gives erratic periods (jitter of 0.5 to 4 ns between
+pulses, against 0.15 ns in the reference) as soon as any tolerance is eased. The kept
+settings are gear at reltol 1e-4, trtol 7 through xtrtol, KLU, a 1 ns step limit and the
+guard with a 0.1 V timing term and a 0.15 V cmp term.
 
-A change of the circuit for its switching energy (doc/failures/oneshot_timing_device_energy.md)
-also shortened the pulse for the simulator: the one-shot's timing node had been bootstrapped
-above the supply by a 0.15u/20u device on q on every pulse. With a minimum switch into a
-filtered sink in its place, a 0.6 us acquisition deck at tt run side by side with the old
-circuit took 13% fewer Newton iterations and 11% less CPU, and the slice bench at tt gave
-2.57 s a pulse beside one other ngspice run (23 pulses, 30791 iterations, period within 0.001%
-of the reltol 1e-5 run). A pmos pair that made the decision regenerative stopped the core bench
-at ss_cold and was not kept.
-
-trtol 7 alone would save a quarter of the iterations, but without the guard the frames stopped
-within 30 us; the guard spends most of that saving again on short steps at each pulse end and
-decision.
-
-The 15 minute budget is not met, and the frame bench's cpu_s_per_pulse shows the figure.
-The linearity and input capacitance benches, which need several frames a corner, run outside
-CI in benches/long.toml.
+The budget needs about 40% fewer evaluations than the kept settings, which only fewer
+transistors or fewer edges a pulse can give.

@@ -12,6 +12,14 @@ before and no pattern in the counts that preceded the stop:
 | input_cap at tt, 15 pF, 500 nA | Sparse, trtol 1, 2 ns | 49.3 us | cause unrecorded |
 | frame at ff_hot | KLU, trtol 1, 2 ns | 54.8 us, 6.3 ns after a pulse rose | xpix.hold |
 | frames at tt and ff_hot | KLU, trtol 7, 2 ns | 29.6 and 28.7 us | cause unrecorded, vrefh |
+| frame at tt | KLU, trtol 7, 2 ns, guard 0.1 V wide on both terms at vdd/2 | 83.9 us, 7.85 ns after a pulse rose | cause unrecorded |
+| linearity at tt, 100 nA, both phases | the same | 153.0 and 92.9 us | cause unrecorded |
+| linearity at ss_cold, dark | the same | 85.5 us | cause unrecorded |
+| input_cap at ff_hot, 15 pF | the same | 10.9 us | cause unrecorded |
+
+The frame bench then ran a second copy of each frame at trtol 1 and took the first that
+reached the read-out, which doubled the CPU load of every frame and still left the benches
+of several frames without a figure.
 
 ## Cause
 
@@ -42,50 +50,45 @@ and on 15 us slices at ff_hot with KLU and trtol 7, three runs each:
 |---|---|---|
 | no guard | 2 of 3 (pulse end at 3.6 us, decision at 13.4 us) | 1280 |
 | step guard on the timing node, cmp, setb and clear, 100 pF | 0 of 3 | 2060 |
-| step guard on the timing node and cmp, 30 pF (kept) | 0 of 3 | 1590 |
+| step guard on the timing node and cmp, both 0.1 V wide at vdd/2, 30 pF | 0 of 3 | 1590 |
 | step guard on the timing node and cmp, 100 pF | 0 of 3 | 1610 |
 
 ## Fix
 
 The frame decks (benches/frames.py, shared by the frame, linearity, input_cap and slice
-benches) use KLU and a step guard: an ideal capacitor on a node of its own, driven by a
-behavioural source that reads the reset path's timing node and cmp and draws no current from
-them. Its charge bends where either passes mid-supply, so the step is short at the end of a
-pulse and at a decision and never jumps across one. The slice bench runs the same guard and
-solver at reltol 1e-5 and trtol 1 as its reference (runs/solver.txt).
+benches) use KLU, a 1 ns step limit (doc/failures/frame_step_limit.md) and a step guard.
+The guard is an ideal capacitor of 30 pF on a node of its own, driven by a behavioural
+source that reads the reset path's timing node and cmp and draws no current from them:
 
-The guard makes a stop rare, not impossible: on the idle machine the frames at ss_cold and
-ff_hot ran to the read-out (832 and 857 counts, 0 read-out errors), and the frame at tt stopped
-at 83.9 us, 7.85 ns after a pulse rose, after 605 counts. The frame bench therefore runs a
-second copy of each frame at trtol 1 beside the first, in place of the earlier copy with a
-1.5 ns step limit, and takes the first that reaches the read-out. In the clean-clone CI run
-(runs/test.txt) the copy at trtol 1 gave the reading at tt, 750 counts with 0 read-out errors,
-and the copies at trtol 7 those at ss_cold and ff_hot; the stop at tt repeated at the same
-instant, so the frames are deterministic.
+    tanh((v(xpix.xreset.width) - Vclear) / 0.1) + tanh((v(xpix.cmp) - vdd/2) / 0.15)
 
-KLU is not used by the other benches: the stability bench's AC analysis did not finish with it
-in 15 minutes, against seconds with Sparse.
+Its charge bends where the timing node passes the clear inverter's threshold Vclear and
+where cmp passes mid-supply, so the step is short at the end of a pulse and at a decision and
+never spans one. The cmp term is about 0.3 V wide so that the step is already short while
+cmp climbs slowly through the set latch. Vclear is measured at each corner by a DC sweep of
+the reset path alone with the timing node forced, as the level at which the clear
+inverter's output crosses mid-supply:
 
-## The benches of several frames
+| Corner | Vclear | vdd/2 |
+|---|---|---|
+| tt | 0.688 V | 0.60 V |
+| ss_cold | 0.566 V | 0.54 V |
+| ff_hot | 0.847 V | 0.66 V |
 
-The first runs of make linearity and make input-cap on this circuit (commit 87068ac,
-runs/linearity.txt and runs/input-cap.txt), 24 frames run side by side without second copies,
-showed that the guard does not make a stop rare enough for benches of many frames:
+The weak pull-down stack of the clear inverter puts its threshold well above mid-supply at
+ff_hot, where a term centred on vdd/2 bent 0.19 V before the event.
 
-| Frame | Stop |
-|---|---|
-| linearity tt, 100 nA after the offset refresh | timestep too small at 153.0 us |
-| linearity tt, 100 nA after the gain refresh | timestep too small at 92.9 us |
-| linearity ss_cold, dark after the offset refresh | timestep too small at 85.5 us |
-| linearity ff_hot, dark and 100 nA after the offset refresh | two "time reversal in Icarus Shim VPI" errors each |
-| input_cap ff_hot, 15 pF | timestep too small at 10.9 us |
+Each frame runs once. A frame that stops with timestep too small fails its bench, and no
+figure is taken from another run. KLU is not used by the other benches, because the
+stability bench's AC analysis did not finish with it in 15 minutes, against seconds with
+Sparse.
 
-Four stops in the frames that ended, most of them in frames at low signal, whose long ramps let
-the step grow before an event. The time reversal errors come from the logic's co-simulation:
-ngspice stepped the Icarus shim to a time and then rejected that point, and the shim cannot go
-back. The benches count either as a failure, so linearity gave no figure at any corner and
-input_cap none at ff_hot. The input_cap runs that ended gave 0% at tt and ss_cold (409 and 365
-counts with 15 pF and with 1 pF).
+## Notices of the logic's co-simulation
 
-Not done yet: the linearity and input_cap benches are to run each frame with a second copy, as
-the frame bench does, and the cause of the time reversal in the shim is to be found.
+The Icarus shim prints "Error: time reversal (t1->t0) in Icarus Shim VPI!" when ngspice
+rejects a point after the shim has been stepped past it. The notice alone fails nothing.
+Every frame compares its serial reading with the comparator pulses that it counts itself
+(readout_errors), and the linearity and input_cap benches fail when any of their frames
+shows a difference, so a register that lost or gained a count cannot pass. The benches
+print the number of notices. No slice at the kept settings gave a notice. They appeared
+with gear at trtol 15 and 20 (up to 8 in 23 pulses) and with trap at up to 1.4 a pulse.
