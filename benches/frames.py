@@ -49,7 +49,7 @@ class Solver:
     step: float = 1e-9
     klu: bool = True
     timing_width: float = 0.1
-    cmp_width: float = 0.15
+    cmp_width: float = 0.1
     guard_cap: float = 30e-12
 
     def netlist_lines(self, threshold):

@@ -8,10 +8,9 @@ cells of the logic view included (200 in the present pixel). CPU seconds are pri
 them but judge nothing, because the same slice of 30,791 iterations took 25 to 86 s with the
 host's load.
 
-The kept settings cost 1,460 iterations a pulse at tt, 1,521 at ss_cold and 1,426 at
-ff_hot on the 1.00 uA slice, which is 292,000, 304,000 and 285,000 evaluations a pulse. The
-frame at tt took 1,508 iterations and 302,000 evaluations a pulse over its 768 pulses, with
-its three communication phases. The budget is missed by a factor of about 1.8.
+The kept settings cost 1,429 iterations a pulse at tt, 1,529 at ss_cold and 1,397 at
+ff_hot on the 1.00 uA slice, which is 286,000, 306,000 and 279,000 evaluations a pulse. The
+budget is missed by a factor of about 1.8.
 
 ## Circuit changes
 
@@ -113,19 +112,24 @@ is the signed period error at 1.00 uA and at 100 nA.
 | timing term 0.1 V wide | ff_hot | 1332 | 266,000 | +0.045%, +0.065% |
 | timing term 0.1 V wide, 1.25 ns step limit | ss_cold | 1455 | 291,000 | +0.080% |
 | timing term 0.1 V wide, 1.5 ns step limit | ss_cold | 1404 | 281,000 | +0.131% |
-| timing term 0.1 V wide, 1 ns step limit (kept) | tt | 1460 | 292,000 | +0.025%, +0.020% |
+| timing term 0.1 V wide, 1 ns step limit | tt | 1460 | 292,000 | +0.025%, +0.020% |
 | the same | ss_cold | 1521 | 304,000 | +0.020%, +0.022% |
 | the same | ff_hot | 1426 | 285,000 | +0.111%, +0.065% |
 | the same, slice bench with its reference also at 1 ns | tt | 1460 | 292,000 | 0.030%, 0.019% |
 | the same | ss_cold | 1521 | 304,000 | 0.055%, 0.021% |
 | the same | ff_hot | 1426 | 285,000 | 0.102%, 0.066% |
+| the same with a cmp term 0.05 V wide | tt | 1449 | 290,000 | +0.058% |
+| the same with a cmp term 0.1 V wide (kept), slice bench | tt | 1429 | 286,000 | 0.018%, 0.026% |
+| the same | ss_cold | 1529 | 306,000 | 0.068%, 0.023% |
+| the same | ff_hot | 1397 | 279,000 | 0.114%, 0.043% |
 
 Settings that loosen the truncation error (trtol, reltol, chgtol) miss the decision at
 ss_cold and the pulse width at ff_hot, where the one-shot ends up to 0.15 ns late. trap is
 cheaper at tt but stops at ss_cold and gives erratic periods (jitter of 0.5 to 4 ns between
 pulses, against 0.15 ns in the reference) as soon as any tolerance is eased. The kept
 settings are gear at reltol 1e-4, trtol 7 through xtrtol, KLU, a 1 ns step limit and the
-guard with a 0.1 V timing term and a 0.15 V cmp term.
+guard with both terms 0.1 V wide. A 0.15 V cmp term let a dark frame stop at a slow decision
+(doc/failures/frame_timestep.md).
 
 The budget needs about 40% fewer evaluations than the kept settings, which only fewer
 transistors or fewer edges a pulse can give.

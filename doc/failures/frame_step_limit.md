@@ -15,6 +15,8 @@ was then 0.25% long against the reference, beyond the 0.2% that a solver setting
 A guard term on vint against the gain level (20 and 50 mV wide) did not shorten those steps
 and left the error at 0.30%.
 
+Measured with the guard's cmp term 0.15 V wide:
+
 | Step limit | Period error at ss_cold, 1.00 uA | Newton iterations a pulse |
 |---|---|---|
 | 2 ns | 0.245% | 1351 |

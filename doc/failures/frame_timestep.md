@@ -16,8 +16,9 @@ before and no pattern in the counts that preceded the stop:
 | linearity at tt, 100 nA, both phases | the same | 153.0 and 92.9 us | cause unrecorded |
 | linearity at ss_cold, dark | the same | 85.5 us | cause unrecorded |
 | input_cap at ff_hot, 15 pF | the same | 10.9 us | cause unrecorded |
+| linearity at tt, dark, gain refresh phase | KLU, trtol 7, 1 ns, timing term 0.1 V wide at Vclear, cmp term 0.15 V wide | 54.49 us, at a decision | cause unrecorded |
 
-The frame bench then ran a second copy of each frame at trtol 1 and took the first that
+For a time the frame bench ran a second copy of each frame at trtol 1 and took the first that
 reached the read-out, which doubled the CPU load of every frame and still left the benches
 of several frames without a figure.
 
@@ -60,14 +61,13 @@ benches) use KLU, a 1 ns step limit (doc/failures/frame_step_limit.md) and a ste
 The guard is an ideal capacitor of 30 pF on a node of its own, driven by a behavioural
 source that reads the reset path's timing node and cmp and draws no current from them:
 
-    tanh((v(xpix.xreset.width) - Vclear) / 0.1) + tanh((v(xpix.cmp) - vdd/2) / 0.15)
+    tanh((v(xpix.xreset.width) - Vclear) / 0.1) + tanh((v(xpix.cmp) - vdd/2) / 0.1)
 
 Its charge bends where the timing node passes the clear inverter's threshold Vclear and
 where cmp passes mid-supply, so the step is short at the end of a pulse and at a decision and
-never spans one. The cmp term is about 0.3 V wide so that the step is already short while
-cmp climbs slowly through the set latch. Vclear is measured at each corner by a DC sweep of
-the reset path alone with the timing node forced, as the level at which the clear
-inverter's output crosses mid-supply:
+never spans one. Vclear is measured at each corner by a DC sweep of the reset path alone
+with the timing node forced, as the level at which the clear inverter's output crosses
+mid-supply:
 
 | Corner | Vclear | vdd/2 |
 |---|---|---|
@@ -77,6 +77,13 @@ inverter's output crosses mid-supply:
 
 The weak pull-down stack of the clear inverter puts its threshold well above mid-supply at
 ff_hot, where a term centred on vdd/2 bent 0.19 V before the event.
+
+A cmp term of 0.15 V (about 0.3 V wide) was tried and dropped. In a dark frame at tt
+(gain refresh phase of the linearity bench) cmp climbed through the set latch's threshold
+at only 15 mV/ns, the guard then let the step stay at the 1 ns limit, the latch flipped
+inside one step and the frame stopped at 54.49 us. With the 0.1 V term the same frame ran to
+its read-out (30 counts, 0 read-out errors), as it did with 0.05 V, and the 1.00 uA slice at
+tt took 1,429 iterations a pulse against 1,460 with 0.15 V.
 
 Each frame runs once. A frame that stops with timestep too small fails its bench, and no
 figure is taken from another run. KLU is not used by the other benches, because the
