@@ -503,12 +503,13 @@ def linearity(offset_word=None, acquisition=FRAME):
     found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
     code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition)
 
+    # longest frames first, so that FRAME_JOBS above 1 ends sooner
+    schedules = {phase: Schedule(code, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
+                 for phase in PHASES}
     runs = {}
-    for phase in PHASES:
-        schedule = Schedule(code, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
-        onset = schedule.first_count[1] - SIGNAL_SETTLE
-        for name, signal in (("dark", 0.0), ("signal_100n", 100e-9), ("signal_1u", 1e-6)):
-            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, onset)
+    for name, signal in (("signal_1u", 1e-6), ("signal_100n", 100e-9), ("dark", 0.0)):
+        for phase, schedule in schedules.items():
+            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, schedule.first_count[1] - SIGNAL_SETTLE)
     found.update(checked(readings(runs, threshold)))
     return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
             "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}

@@ -10,7 +10,22 @@ host's load.
 
 The kept settings cost 1,429 iterations a pulse at tt, 1,529 at ss_cold and 1,397 at
 ff_hot on the 1.00 uA slice, which is 286,000, 306,000 and 279,000 evaluations a pulse. The
-budget is missed by a factor of about 1.8.
+frame at tt took 1,480 iterations and 296,000 evaluations a pulse over its 769 pulses,
+communication included. The budget is missed by a factor of about 1.8.
+
+Frames at tt, each on one core of a shared host:
+
+| Frame | Pulses | Evaluations a pulse | CPU s |
+|---|---|---|---|
+| frame, 1.00 uA | 769 | 296,000 | 1089 |
+| input_cap, 500 nA, 15 pF and 1 pF | 411 each | 374,000 | 763 and 766 |
+| linearity, confirming dark frame | 52 | 1,157,000 | 278 |
+| linearity, dark, offset and gain phase | 30 each | 3,160,000 and 3,297,000 | 478 and 472 |
+| linearity, 100 nA, offset and gain phase | 111 and 104 | 1,054,000 and 1,149,000 | 563 and 596 |
+| linearity, 1.00 uA, offset and gain phase | 760 and 755 | 378,000 and 382,000 | 1396 and 1454 |
+
+The linearity frames run two acquisitions of 96 us, so the dark and 100 nA frames are
+dominated by the 1 ns step limit on their ramps rather than by their pulses.
 
 ## Circuit changes
 
