@@ -4,11 +4,13 @@ ngspice run of the pixel at the corner that signoff gives."""
 import argparse
 import concurrent.futures
 import dataclasses
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 
 import numpy as np
 
@@ -26,6 +28,7 @@ PIXEL = "xpix vdd 0 det vrefh vrefo vrefl count ninit clk edac cal phi1 phi2 qin
 TIMING = "xpix.xreset.width"
 CLEAR = "xpix.xreset.clear"
 CMP = "xpix.cmp"
+DECISION = ("xpix.xcmp.out", "xpix.xcmp.x")
 PULSE = "xpix.pulse"
 SINK_SOURCE = "xpix.xsink.src"
 OFFSET_HOLD = ("xpix.ofs_hold", "xpix.ofs_gate")
@@ -38,10 +41,11 @@ RESET_PATH_INPUTS = {"vdd": "{vdd}", "cmp": "0", "count": "{vdd}", "full": "0", 
 @dataclasses.dataclass(frozen=True)
 class Solver:
     """Solver of the whole-pixel decks. The step guard is an ideal capacitor on a node of its
-    own, driven by a source that reads the one-shot's timing node and cmp and draws no current
-    from them. Its charge bends where the timing node passes the clear inverter's threshold and
-    where cmp passes mid-supply, so a step never spans the end of a pulse or a decision, from
-    which the Newton iteration did not recover (doc/failures/frame_timestep.md)."""
+    own, driven by a source that reads the one-shot's timing node, the comparator's decision
+    node and its two inverters, and draws no current from them. Its charge bends where the
+    timing node passes the clear inverter's threshold and where the comparator's nodes pass
+    mid-supply, so a step never spans the end of a pulse or a decision, from which the Newton
+    iteration did not recover (doc/failures/frame_timestep.md)."""
 
     method: str = "gear"
     reltol: float = 1e-4
@@ -51,12 +55,15 @@ class Solver:
     timing_width: float = 0.1
     cmp_width: float = 0.1
     guard_cap: float = 30e-12
+    decision_width: float = 0.25
 
     def netlist_lines(self, threshold):
         return [
             *([".option klu"] if self.klu else []),
             f"bguard guard 0 v = tanh((v({TIMING})-{threshold:.4f})/{self.timing_width:g})"
-            f" + tanh((v({CMP})-{{vdd/2}})/{self.cmp_width:g})",
+            f" + tanh((v({CMP})-{{vdd/2}})/{self.cmp_width:g})"
+            f" + tanh((v({DECISION[0]})-{{vdd/2}})/{self.decision_width:g})"
+            f" + tanh((v({DECISION[1]})-{{vdd/2}})/{self.decision_width:g})",
             f"cguard guard 0 {self.guard_cap:g}",
         ]
 
@@ -276,29 +283,70 @@ def run_folder(name):
     return folder
 
 
-RUNNING = set()
+RUNNING = {}
 RUNNING_LOCK = threading.Lock()
 STOPPING = threading.Event()
+OWN_CORE = threading.Lock()
+SPARE_WAIT = 2.0
+
+
+def spare_cores():
+    """Lock files of the cores that the benches of one run share beyond the one that signoff
+    gives each of them, from the folder named by FRAME_SPARE. None when it is unset."""
+    folder = os.environ.get("FRAME_SPARE")
+    if not folder:
+        return []
+    if not os.path.isdir(folder):
+        raise ValueError(f"FRAME_SPARE names {folder!r}, which is not a folder")
+    return sorted(os.path.join(folder, name) for name in os.listdir(folder))
+
+
+def take_core():
+    """Wait for the bench's own core or a spare one. A spare core is held by an exclusive
+    lock on its file, which the system drops if the bench dies."""
+    while True:
+        if OWN_CORE.acquire(blocking=False):
+            return None
+        for path in spare_cores():
+            stream = open(path, "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return stream
+            except BlockingIOError:
+                stream.close()
+        if STOPPING.is_set():
+            raise RuntimeError("no run started, another run of the bench has failed")
+        time.sleep(SPARE_WAIT)
+
+
+def give_core(core):
+    if core is None:
+        OWN_CORE.release()
+    else:
+        fcntl.flock(core, fcntl.LOCK_UN)
+        core.close()
 
 
 def start(folder, text):
-    """Write one deck into its folder and start ngspice on it."""
+    """Write one deck into its folder and start ngspice on it once a core is free."""
+    core = take_core()
     with RUNNING_LOCK:
         if STOPPING.is_set():
+            give_core(core)
             raise RuntimeError(f"{folder} not started, another run of the bench has failed")
         with open(os.path.join(folder, "run.sp"), "w") as stream:
             stream.write(text)
         with open(os.path.join(folder, "run.log"), "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        RUNNING.add(process)
+        RUNNING[process] = core
     return process
 
 
 def finish(folder, process):
-    """Wait for a run; any ngspice error in its log fails the bench."""
+    """Wait for a run and give back its core; any ngspice error in its log fails the bench."""
     code = process.wait()
     with RUNNING_LOCK:
-        RUNNING.discard(process)
+        give_core(RUNNING.pop(process))
     if code or ERROR.search(open(os.path.join(folder, "run.log"), errors="replace").read()):
         raise RuntimeError(f"ngspice failed in {folder}: see run.log")
 
@@ -307,20 +355,13 @@ def simulate(folder, text):
     finish(folder, start(folder, text))
 
 
-def jobs():
-    """ngspice runs that one bench keeps busy at once, from FRAME_JOBS."""
-    value = os.environ.get("FRAME_JOBS", "1")
-    if not value.isdigit() or int(value) < 1:
-        raise ValueError(f"FRAME_JOBS is {value!r}, not a whole number of at least 1")
-    return int(value)
-
-
 def run_all(tasks):
-    """Call every task, each of which runs ngspice one run at a time, with at most jobs()
-    of them at once, and return their results by name. The first failure stops the runs
+    """Call every task, each of which runs ngspice one run at a time, and return their results
+    by name. A run waits for the bench's own core or a spare one, so the bench keeps one
+    ngspice run busy, and more while spare cores are free. The first failure stops the runs
     still going and is raised."""
     STOPPING.clear()
-    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max(1, len(tasks))) as pool:
         futures = {pool.submit(task): name for name, task in tasks.items()}
         done, waiting = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
         failed = [future for future in done if future.exception()]
@@ -487,29 +528,32 @@ def corrected_code(code, reading, acquisition=FRAME):
     return corrected
 
 
-SIGNAL_SETTLE = 10e-6
 PHASES = ("offset", "gain")
+# The signal flows from power-up, because the input block takes some 50 us to settle after a
+# step of the signal. Communication A refreshes the offset hold in both phases, so that its
+# step from the level that the power-up clamps to the converted one settles within the first
+# acquisition: 40 us in the offset phase, whose communication B converts the same word again,
+# and a whole acquisition in the gain phase, whose offset hold then droops for a frame.
+FIRST_ACQUISITIONS = {"offset": 40e-6, "gain": FRAME}
 
 
 def linearity(offset_word=None, acquisition=FRAME):
     """Dark, 100 nA and 1.00 uA readings in each refresh phase, with the offset code from the
-    sweep corrected by one confirming dark frame. The measured acquisition follows the refresh
-    of one hold and comes one whole frame after the refresh of the other. The first
-    acquisition is dark but for its last SIGNAL_SETTLE, so that det has settled at the signal
-    before the measured frame."""
+    sweep corrected by one confirming dark frame."""
     threshold = clear_threshold()
     sweep_code = offset_word if offset_word is not None else dark_code()
     confirm = Schedule(sweep_code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITION)
     found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
     code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition)
 
-    # longest frames first, so that FRAME_JOBS above 1 ends sooner
-    schedules = {phase: Schedule(code, GAIN_WORD, acquisition, first_acquisition=acquisition, last_refresh=phase)
-                 for phase in PHASES}
+    # longest frames first, so that the bench ends sooner when it has spare cores
+    schedules = {phase: Schedule(code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITIONS[phase],
+                                 last_refresh=phase, first_refresh="offset")
+                 for phase in ("gain", "offset")}
     runs = {}
     for name, signal in (("signal_1u", 1e-6), ("signal_100n", 100e-9), ("dark", 0.0)):
         for phase, schedule in schedules.items():
-            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, schedule.first_count[1] - SIGNAL_SETTLE)
+            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, 0.0)
     found.update(checked(readings(runs, threshold)))
     return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
             "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}

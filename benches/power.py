@@ -149,20 +149,25 @@ def frame_average(acquisition_uw, logic_uw, communication_uw):
     return (ACQUISITION * (acquisition_uw + logic_uw) + (FRAME - ACQUISITION) * communication_uw) / FRAME
 
 
-def main():
-    offset_word = frames.dark_code()
-    started = {}
-    for name in ("acquisition", "logic", "communication"):
+def power_task(name, offset_word):
+    """One of the three decks, its reset state included, run to its printed figures."""
+    def task():
         folder = frames.run_folder(name)
         text = {"acquisition": lambda: acquisition_deck(folder, offset_word), "logic": logic_deck,
                 "communication": lambda: communication_deck(folder, offset_word)}[name]()
-        started[name] = (folder, frames.start(folder, text))
+        frames.simulate(folder, text)
+        return folder
+    return task
+
+
+def main():
+    offset_word = frames.dark_code()
+    folders = frames.run_all({name: power_task(name, offset_word) for name in ("acquisition", "logic", "communication")})
     found = {"offset_word": offset_word}
-    for name, (folder, process) in started.items():
-        frames.finish(folder, process)
+    for name, folder in folders.items():
         found[f"{name}_uw"] = printed(folder, "total_uw")
     for name in ("period_ns", "supply_uw", "reference_uw", "static_uw", "switching_fj", "pins_uw"):
-        found[name] = printed(started["acquisition"][0], name)
+        found[name] = printed(folders["acquisition"], name)
     if found["period_ns"] > FULL_PERIOD * 1e9:
         raise ValueError(f"the acquisition deck counts every {found['period_ns']:.4g} ns, short of full count")
     found["total_uw"] = frame_average(found["acquisition_uw"], found["logic_uw"], found["communication_uw"])

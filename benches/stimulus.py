@@ -35,8 +35,8 @@ class Phase:
 @dataclasses.dataclass
 class Schedule:
     """Communication A, a first acquisition, communication B, the measured acquisition, and
-    communication C, which reads the count out. A and B refresh the two holds, the one named
-    by last_refresh in B."""
+    communication C, which reads the count out. B refreshes the hold named by last_refresh and A
+    the one named by first_refresh, by default the other one."""
 
     offset_word: int
     gain_word: int
@@ -44,23 +44,23 @@ class Schedule:
     warm_up: float = 200e-9
     first_acquisition: float = 1e-6
     last_refresh: str = "gain"
+    first_refresh: str = ""
 
     def __post_init__(self):
         for word in (self.offset_word, self.gain_word):
             if not 0 <= word < 2**BITS:
                 raise ValueError(f"word {word} is not a {BITS}-bit code")
-        if self.last_refresh not in ("offset", "gain"):
-            raise ValueError(f"last_refresh is {self.last_refresh!r}, not offset or gain")
-        offset_last = self.last_refresh == "offset"
-        first_word, first_cal = (self.gain_word, 1) if offset_last else (self.offset_word, 0)
-        second_word, second_cal = (self.offset_word, 0) if offset_last else (self.gain_word, 1)
-        self.first = Phase(self.warm_up, first_word, first_cal)
+        holds = {"offset": (self.offset_word, 0), "gain": (self.gain_word, 1)}
+        first_refresh = self.first_refresh or ("gain" if self.last_refresh == "offset" else "offset")
+        for name in (self.last_refresh, first_refresh):
+            if name not in holds:
+                raise ValueError(f"a refresh of {name!r}, not offset or gain")
+        self.first = Phase(self.warm_up, *holds[first_refresh])
         self.first_count = (self.first.end + 20e-9, self.first.end + 20e-9 + self.first_acquisition)
-        self.second = Phase(self.first_count[1], second_word, second_cal)
+        self.second = Phase(self.first_count[1], *holds[self.last_refresh])
         self.count = (self.second.end + 20e-9, self.second.end + 20e-9 + self.acquisition)
         self.readout = Phase(self.count[1], 0, 0)
         self.stop = self.readout.dac_start
-        self.offset, self.gain = (self.second, self.first) if offset_last else (self.first, self.second)
 
     @property
     def read_times(self):

@@ -160,9 +160,13 @@ def test_refresh_order_of_the_two_phases():
     assert (after_gain.first.cal, after_gain.second.cal) == (0, 1)
     assert (after_offset.first.cal, after_offset.second.cal) == (1, 0)
     assert after_offset.second.word == 700 and after_offset.first.word == 300
-    assert after_offset.offset is after_offset.second
+    twice = Schedule(700, 300, last_refresh="offset", first_refresh="offset")
+    assert (twice.first.cal, twice.second.cal) == (0, 0)
+    assert twice.first.word == twice.second.word == 700
     with pytest.raises(ValueError):
         Schedule(700, 300, last_refresh="both")
+    with pytest.raises(ValueError):
+        Schedule(700, 300, first_refresh="neither")
 
 
 def test_first_acquisition_moves_the_measured_one():

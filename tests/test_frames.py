@@ -218,31 +218,48 @@ def test_errors_in_a_log_but_not_time_reversal_notices():
     assert not frames.ERROR.search("Error: time reversal (4.1e-05->4.09e-05) in Icarus Shim VPI!\n")
 
 
-def test_frame_jobs_from_the_environment(monkeypatch):
-    monkeypatch.delenv("FRAME_JOBS", raising=False)
-    assert frames.jobs() == 1
-    monkeypatch.setenv("FRAME_JOBS", "3")
-    assert frames.jobs() == 3
-    for value in ("0", "two", "-1", ""):
-        monkeypatch.setenv("FRAME_JOBS", value)
-        with pytest.raises(ValueError):
-            frames.jobs()
+def test_spare_cores_from_the_environment(monkeypatch, tmp_path):
+    monkeypatch.delenv("FRAME_SPARE", raising=False)
+    assert frames.spare_cores() == []
+    for name in ("b", "a"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("FRAME_SPARE", str(tmp_path))
+    assert frames.spare_cores() == [str(tmp_path / "a"), str(tmp_path / "b")]
+    monkeypatch.setenv("FRAME_SPARE", str(tmp_path / "absent"))
+    with pytest.raises(ValueError):
+        frames.spare_cores()
+
+
+def test_a_run_takes_the_own_core_then_a_spare_one(monkeypatch, tmp_path):
+    (tmp_path / "spare").write_text("")
+    monkeypatch.setenv("FRAME_SPARE", str(tmp_path))
+    first = frames.take_core()
+    second = frames.take_core()
+    assert first is None and second is not None
+    frames.STOPPING.set()
+    try:
+        with pytest.raises(RuntimeError):
+            frames.take_core()
+    finally:
+        frames.STOPPING.clear()
+        frames.give_core(second)
+        frames.give_core(first)
+    assert frames.take_core() is None
+    frames.give_core(None)
 
 
 def test_all_tasks_run_and_give_their_results(monkeypatch):
-    monkeypatch.setenv("FRAME_JOBS", "2")
     found = frames.run_all({name: (lambda value=value: value * 2) for name, value in (("a", 1), ("b", 2), ("c", 3))})
     assert found == {"a": 2, "b": 4, "c": 6}
 
 
 def test_a_failed_run_stops_the_others(monkeypatch):
-    monkeypatch.setenv("FRAME_JOBS", "2")
     started = []
 
     def long_run():
         process = subprocess.Popen(["sleep", "60"])
         with frames.RUNNING_LOCK:
-            frames.RUNNING.add(process)
+            frames.RUNNING[process] = None
         started.append(process)
         process.wait()
         return "long"
@@ -261,7 +278,6 @@ def test_a_failed_run_stops_the_others(monkeypatch):
 
 def test_each_frame_gets_its_signal_onset_and_the_threshold(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("FRAME_JOBS", "1")
     given = {}
 
     def deck(folder, schedule, signal, cdet, threshold, signal_start=0.0, **_):
@@ -275,7 +291,6 @@ def test_each_frame_gets_its_signal_onset_and_the_threshold(monkeypatch, tmp_pat
 
 
 def test_no_run_starts_once_the_bench_has_failed(monkeypatch, tmp_path):
-    monkeypatch.setenv("FRAME_JOBS", "2")
     release = threading.Event()
 
     def later_run():
