@@ -52,16 +52,16 @@ corners: logic
 	{ echo "$$ signoff sim $(CONFIG) frame --corner tt,ss_cold,ff_hot"; \
 	  signoff sim $(CONFIG) frame --corner tt,ss_cold,ff_hot; } 2>&1 | tee runs/corners.txt
 
-mc: logic
+mc: logic spare
 	@mkdir -p runs
-	{ echo "$$ signoff sim $(CONFIG) frame --corner tt --samples 10"; \
-	  signoff sim $(CONFIG) frame --corner tt --samples 10; } 2>&1 | tee runs/mc.txt
+	{ echo "$$ signoff sim $(CONFIG) frame --corner tt --samples 10 -j $(OWN_CORES)"; \
+	  FRAME_SPARE=$(SPARE_DIR) signoff sim $(CONFIG) frame --corner tt --samples 10 -j $(OWN_CORES); } 2>&1 | tee runs/mc.txt
 
-# benches of several frames, outside CI
-linearity input-cap: logic
+# benches of several frames, recorded at the three corners
+linearity input-cap: logic spare
 	@mkdir -p runs
-	{ echo "$$ signoff sim benches/long.toml $(subst -,_,$@) --corner $(CORNERS)"; \
-	  signoff sim benches/long.toml $(subst -,_,$@) --corner $(CORNERS); } 2>&1 | tee runs/$@.txt
+	{ echo "$$ signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNERS) -j $(OWN_CORES)"; \
+	  FRAME_SPARE=$(SPARE_DIR) signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNERS) -j $(OWN_CORES); } 2>&1 | tee runs/$@.txt
 
 # frame solver settings against reltol 1e-5 on an acquisition slice
 solver: logic
@@ -82,20 +82,23 @@ crossed: logic
 unit:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ side by side, each report printed once all have ended;
-# the frames of the pixel leave most cores idle for most of its run
-CONFIGS = $(filter-out %.limits.toml signoff/try%,$(wildcard signoff/*.toml))
+# Configurations run one after another. The frame benches take spare cores from lock files in
+# SPARE_DIR beside the one that signoff gives each of them, so signoff gets OWN_CORES and no
+# more ngspice runs than CORES are busy at once.
+CONFIGS = $(filter-out %.limits.toml signoff/try% $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+CORES = 8
+SPARE_CORES = 3
+OWN_CORES = $(shell echo $$(( $(CORES) - $(SPARE_CORES) )))
+SPARE_DIR = $(CURDIR)/build/spare
 
-test: logic unit
-	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	  { signoff run $$config -j 8 > build/$$(basename $$config .toml).log 2>&1; echo $$? > build/$$(basename $$config .toml).status; } & \
-	done; wait; status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); echo "$$ signoff run $$config -j 8"; cat build/$$name.log; \
-	  [ "$$(cat build/$$name.status)" = 0 ] || status=1; \
+.PHONY: spare
+spare:
+	@rm -rf $(SPARE_DIR) && mkdir -p $(SPARE_DIR)
+	@for core in $$(seq $(SPARE_CORES)); do : > $(SPARE_DIR)/core$$core; done
+
+test: logic unit spare
+	@status=0; for config in $(CONFIGS); do \
+	  cores=$(CORES); [ "$$config" = "$(CONFIG)" ] && cores=$(OWN_CORES); \
+	  echo "$$ signoff run $$config -j $$cores"; \
+	  FRAME_SPARE=$(SPARE_DIR) signoff run $$config -j $$cores || status=1; \
 	done; exit $$status
-
-# estimated block areas before layout
-area: logic
-	python3 benches/area.py

@@ -88,7 +88,8 @@ The reviews of the first cut and of the revised budgets follow in their own tabl
      - While count is low or full is high, reset_path keeps S_in, S_az and S_rst closed
        and S_int open, so the diode-connected M1 sinks the current, and the acquisition
        starts from there.
-     - input_cap bench over two consecutive frames, outside CI (runs/input-cap.txt)
+     - input_cap bench in CI: each measured acquisition follows a whole communication phase
+       entered from acquisition with the signal flowing
    * - S2
      - ninit released before count_late switched the stages could start a frame from a
        false count, and count_late had no maximum.
@@ -103,9 +104,9 @@ The reviews of the first cut and of the revised budgets follow in their own tabl
        linearity bench that reads everything in one phase cancels.
      - serious
      - Readings that are compared come from the same refresh phase, each phase with its own
-       dark frame. The linearity bench runs both phases, each measured frame one frame
-       after the refresh of the other hold, so the droop of that hold is in it.
-     - linearity bench, outside CI (runs/linearity.txt)
+       dark frame. The linearity bench runs both phases, and in the phase after a gain
+       refresh the offset hold has drooped for a whole frame.
+     - linearity bench in CI at every corner
 
 Review of the first cut
 -----------------------
@@ -127,16 +128,16 @@ frame deck's solver statistics.
      - The integrator core lost about 8.7 ns of integration a count at 1 uA, mostly the
        comparator's 38 mV late trip, so its linearity was -5.3% at tt before quantisation.
      - serious
-     - The comparator feeds twice its vint-side current back into its tail, up to 800 nA,
-       and an advance network across Cint moves vint by about 5 ns.
+     - The comparator feeds a copy of its vint-side current back into its tail through a
+       limit, and an advance network across Cint moves vint about 8 ns ahead of the charge.
      - core bench, rows core_linearity and core_delay at every corner
    * - F2
      - Every count kicked vbp by 14 to 17 mV, and the communication drift was read
        against a reference taken at the fall of count.
      - serious
-     - The comparator tail and integrator load gates take vbp through 300 um rppd filters,
-       and the communication drift is read on the sink source against its mean over the
-       400 ns before count falls.
+     - The integrator load and the comparator tail sit under cascodes on vbpc, a decoupled
+       cascode line from ptat_bias, in place of rppd filters, and the communication drift is
+       read on the sink source against its mean over the 400 ns before count falls.
      - core bench, rows bias_ripple_vbp and bias_ripple_vbn; frame bench (comm_sink_na)
    * - F3
      - The sink amplifier offset had a sigma of 23 mV, and code 0 carried over 0.1 uA in
@@ -155,10 +156,9 @@ frame deck's solver statistics.
    * - F5
      - Switching took 280 fJ a count, mostly crowbar current in slowly driven gates.
      - serious
-     - The comparator output is a current-limited stage, the one-shot's slow node drives
-       a starved inverter, and the switch drive is three nodes. The one-shot's timing node
-       falls through a minimum switch into a filtered vbn sink in place of a 0.15u/20u
-       device on q: 218 fJ a count at tt (runs/test.txt), still above the plan's 100 fJ.
+     - The comparator's decision node drives two inverters and its boost is off at rest,
+       the set latch has a weak pull-up on cmp, and the one-shot's timing node is switched
+       by s_az into one vbn unit. The switching_energy row holds the total at 100 fJ a count.
      - power bench, which prints its parts
    * - F6
      - input_rgc held 91 transistors in series stacks on vbn.
@@ -176,35 +176,33 @@ frame deck's solver statistics.
      - The one-shot gave 24 to 28 ns, so M5 kept only about 0.14 V near full scale at
        ss_cold.
      - serious
-     - The one-shot gives 9.4, 13.0 and 6.6 ns at tt, ss_cold and ff_hot (runs/timing.txt),
-       and M5 keeps 0.34 V at 1.42 uA at ss_cold on the core bench.
+     - The one-shot gives about 8.5, 12.9 and 6.8 ns at tt, ss_cold and ff_hot, and M5 keeps
+       about 0.34 V at 1.42 uA at ss_cold on the core bench.
      - core bench (m5_vsd_min_mv); timing bench
    * - F9
      - A frame cost 5.7 CPU seconds a pulse and 70 minutes at tt.
      - serious
-     - Fewer transistors and switching nodes a pulse, and a one-shot whose timing node is
-       no longer driven above the supply. KLU, trtol 7 and a step guard agree with reltol
-       1e-5 within 0.022%; looser settings were tried and rejected, because they moved the
-       period by up to 3.4%. A frame at tt costs 2839 CPU s in CI (3.70 s a pulse), and CI
-       takes 53 minutes.
-     - slice bench and runs/solver.txt; frame bench (cpu_s_per_pulse); the 15 minute budget
-       is still missed and listed in signoff/pending
+     - Fewer transistors and switching nodes a pulse, one solver copy with KLU, trtol 7, a
+       1 ns step limit and a step guard, kept because the slice agrees with reltol 1e-5
+       within 0.2% of the period at every corner. The budget is now counted in device
+       evaluations a pulse (G8) and is still missed.
+     - slice bench and its slice_period_error row; frame bench (evaluations a pulse); listed
+       in signoff/pending
    * - F10
      - The whole pixel found no operating point at ss_cold.
      - serious
      - Frame decks start from the last point of a power-up run in the reset state, which
-       holds every node for the operating point. The long frames at ss_cold and ff_hot then
-       stopped with timestep too small at pulse ends and decisions; the frame decks now use
-       KLU and a step guard, and a second copy at trtol 1 runs beside each frame
+       holds every node for the operating point. The stops with timestep too small at pulse
+       ends and decisions that followed are held off by KLU and a step guard
        (doc/failures/frame_timestep.md).
      - frame bench at every corner
    * - F11
      - The multi-frame benches were stopped by a 5 minute limit, and the frame's limit was
        tight for a slower host.
      - serious
-     - The linearity and input_cap benches run outside CI in benches/long.toml with limits
-       of twice their runs, and every CI bench has at least twice its run time.
-     - runs/test.txt, runs/linearity.txt, runs/input-cap.txt
+     - The linearity and input_cap benches run in CI at every corner, and every bench has a
+       limit of at least twice its recorded run.
+     - runs/test.txt
    * - F12
      - The stability bench loaded the input block with a behavioural sink, and the timing
        bench drove full without a source impedance.
@@ -259,3 +257,148 @@ Review of the revised budgets
      - minor
      - The advance network is a cmim with an rppd in series across Cint, reset with vint.
      - core bench
+
+Review of the linearity landing
+-------------------------------
+
+The landing that met the core's linearity at the three corners was reviewed with independent
+runs of the integrator core over mismatch, of each block's supply current and of the frame
+deck's solver statistics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Over ten mismatch samples the core was up to 4.7% from linear at tt and 5.9% at
+       ss_cold, because the comparator's minimum-length mirrors made its slope-dependent
+       trip point vary threefold.
+     - serious
+     - Diodes and mirrors at L of 0.5 um, 1:1 by size, with a boost limited on vbpc and no
+       mirror current at rest.
+     - signoff/core_mismatch.toml, core linearity at most 1.0% in every sample at tt and
+       ss_cold
+   * - G2
+     - The comparator drew 1.19 uA at rest at ff_hot, its boost returned four times the
+       vint-side current, and near the threshold it drew several microamps.
+     - serious
+     - Seven-unit tail under a cascode, boost of 0.59 of the mirrored current at balance,
+       limited to about 0.7 uA.
+     - comparator_static_typical and comparator_static rows; switching_energy row
+   * - G3
+     - The core bench read its periods just after start and printed an absolute error, and
+       read the bias ripple at 1.04 uA only.
+     - serious
+     - The deck writes waveforms and a post script with known-answer tests takes the charge
+       per count after the first two periods, prints the signed error, the ripple at 44 nA
+       and 1.04 uA and the bias step when count rises.
+     - core bench; tests/test_core_post.py
+   * - G4
+     - At the end of a pulse S_int closed before S_az opened at ss_cold, and S_in could
+       close with S_az half on at ff_hot.
+     - serious
+     - Each drive signal is a gate whose input is the edge before it, and the pmos half of
+       S_int has its own drive s_intb.
+     - timing rows on every gap at both ends of a pulse
+   * - G5
+     - The core cells held about 14 mm of rppd in three bias filters.
+     - serious
+     - Cascodes on vbpc and a zero-vgs isolation device for the one-shot's sink replace the
+       filters. ctia, comparator and reset_path hold 0.13 mm of rppd in all.
+     - bias_ripple rows; area table of the README
+   * - G6
+     - radvance's own capacitance to substrate exceeded its share of the lead, so the lead
+       would move once extracted.
+     - serious
+     - Three quarters of the integrator's capacitance sit in cadvance and radvance is
+       130 um, about four times shorter.
+     - core bench; to be shown extracted with the drawn core
+   * - G7
+     - Each frame ran two solver copies and took the first that finished.
+     - serious
+     - One copy. A frame that stops fails its bench.
+     - frame, linearity and input_cap benches
+   * - G8
+     - CPU seconds a pulse measured the host's load.
+     - serious
+     - The frame and slice benches print Newton iterations and device evaluations a pulse.
+       The 170,000 budget is still missed.
+     - frame and slice benches; signoff/pending
+   * - G9
+     - Power was 11.11 uW at tt, and the kit buffers of the logic view were counted twice.
+     - serious
+     - The buffers run on a supply of their own that the total leaves out, the power bench
+       prints its parts, the comparator and reset path switch less.
+     - power and switching_energy rows
+   * - G10
+     - The test record was an edited summary, and comments and notes described circuits
+       that were no longer there.
+     - serious
+     - runs/test.txt is the verbatim output of the landed commit's clean-clone run, and
+       comments state measured ratios and currents.
+     - review of each landing
+   * - G11
+     - The slice's period error, count_late's delay and the comparator's static current
+       gated nothing.
+     - minor
+     - Project rows for each.
+     - slice_period_error, timing_count_late_rise and _fall, comparator_static rows
+   * - G12
+     - The linearity bench stopped when its dark frame read outside its range.
+     - serious
+     - The bench corrects the offset code by one secant step from its confirming dark frame.
+     - linearity bench; tests/test_frames.py
+
+Review of the repaired budgets
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A three-node comparator at L of 0.5 um needs about 4 uA during a decision for 3 ns.
+     - minor
+     - Long devices only where they set the branch ratios. The comparator and reset path
+       share the 100 fJ a count.
+     - core_delay row, pending at tt and ss_cold
+   * - W2
+     - A per-sample core bar of 1.5% left nothing for droop, phase and the extracted lead.
+     - serious
+     - The bar is 1.0% in every sample, as at every corner.
+     - signoff/core_mismatch.toml
+   * - W3
+     - Power closed at 10 uW only on nominal shares.
+     - serious
+     - Each block at its typical share, any new branch paid inside 9.5 uW.
+     - power row
+   * - W4
+     - The pixel outside the core already neared 11,500 um2.
+     - minor
+     - An area line for each block, adding up to the pixel.
+     - area table of the README (make area)
+   * - W5
+     - One copy at 170,000 evaluations a pulse and twenty core samples from power-up took
+       CI to 85 to 120 minutes.
+     - serious
+     - Core samples start from an operating point, 1.42 uA stays nominal, input_cap is one
+       frame a case, and CI runs its configurations so that no more ngspice runs than cores
+       are busy, within 90 minutes.
+     - runs/test.txt
+   * - W6
+     - S_int's pmos half was gated by s_az, and S_az never opened after the pulse in which
+       full rises.
+     - serious
+     - s_intb drives the pmos half, and the blanked state closes S_in from enable itself.
+     - timing_full_state and timing_count_low_state rows
+
