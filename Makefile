@@ -102,3 +102,7 @@ test: logic unit spare
 	  echo "$$ signoff run $$config -j $$cores"; \
 	  FRAME_SPARE=$(SPARE_DIR) signoff run $$config -j $$cores || status=1; \
 	done; exit $$status
+
+# estimated block areas before layout
+area: logic
+	python3 benches/area.py

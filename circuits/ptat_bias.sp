@@ -14,11 +14,14 @@ xline vbl vbp vdd vdd sg13_lv_pmos w=1u l=10u $ about 12 nA
 xline_diode vbl vbl vss vss sg13_lv_nmos w=4u l=20u ng=4
 
 * cascode gate line
-* the diode runs at about 17 times the unit's current density, which puts vbpc near 0.13 v
+* the diode runs at about 17 times the unit's current density, which puts vbpc 0.18 to 0.20 v
 * under vbp and leaves a unit pmos under a cascode about 0.1 v of drain swing
 xcasc_diode vbpc vbpc vdd vdd sg13_lv_pmos w=0.15u l=10u
 xcasc_sink vbpc vbn vss vss sg13_lv_nmos w=0.5u l=8u $ an eighth of a unit, about 12 na
-xcasc_decouple vbpc vdd cap_cmim w=26u l=26u
+* decoupling as a pmos in inversion, 1.05 to 1.2 pf over the corners at vsg of 0.55 to 0.65 v, on
+* a sixth of the area of a 1 pf cmim. its gate leaks 0.3 to 0.6 na at tt and up to 1.9 na at ff
+* into the line, which moves vbpc by a few mv
+xcasc_decouple vdd vbpc vdd vdd sg13_lv_pmos w=10u l=10u
 
 * start-up request
 * the weak pull-up has its gates on vss, because its long channels on vbn stretched the settling by 10 us
