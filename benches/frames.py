@@ -42,10 +42,11 @@ RESET_PATH_INPUTS = {"vdd": "{vdd}", "cmp": "0", "count": "{vdd}", "full": "0", 
 class Solver:
     """Solver of the whole-pixel decks. The step guard is an ideal capacitor on a node of its
     own, driven by a source that reads the one-shot's timing node, the comparator's decision
-    node and its two inverters, and draws no current from them. Its charge bends where the
-    timing node passes the clear inverter's threshold and where the comparator's nodes pass
-    mid-supply, so a step never spans the end of a pulse or a decision, from which the Newton
-    iteration did not recover (doc/failures/frame_timestep.md)."""
+    node and its two inverters, and the pulse latch's output, and draws no current from them.
+    Its charge bends where the timing node passes the clear inverter's threshold and where the
+    comparator's nodes and pulse pass mid-supply, so a step never spans the end of a pulse, the
+    latch's turn or a decision, from which the Newton iteration did not recover
+    (doc/failures/frame_timestep.md)."""
 
     method: str = "gear"
     reltol: float = 1e-4
@@ -56,6 +57,7 @@ class Solver:
     cmp_width: float = 0.1
     guard_cap: float = 30e-12
     decision_width: float = 0.25
+    pulse_width: float = 0.1
 
     def netlist_lines(self, threshold):
         return [
@@ -63,7 +65,8 @@ class Solver:
             f"bguard guard 0 v = tanh((v({TIMING})-{threshold:.4f})/{self.timing_width:g})"
             f" + tanh((v({CMP})-{{vdd/2}})/{self.cmp_width:g})"
             f" + tanh((v({DECISION[0]})-{{vdd/2}})/{self.decision_width:g})"
-            f" + tanh((v({DECISION[1]})-{{vdd/2}})/{self.decision_width:g})",
+            f" + tanh((v({DECISION[1]})-{{vdd/2}})/{self.decision_width:g})"
+            f" + tanh((v({PULSE})-{{vdd/2}})/{self.pulse_width:g})",
             f"cguard guard 0 {self.guard_cap:g}",
         ]
 

@@ -20,7 +20,11 @@ acore [pulse_digital clk_digital count_digital count_late_digital ninit_digital 
 ato_analog [qout_digital full_digital] [%vd(qout_driven vss) %vd(full_driven vss)] logic_level
 
 .model logic_threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pixel_logic_cosim.vvp"] delay=10p
+* the output delay is the 1 ns step limit of the frame decks, about the kit flip-flop and buffer
+* delay at ss_cold. d_cosim cuts back a step that runs more than the delay past an output of
+* Icarus, and at 10 ps those cuts went behind Icarus's time (the shim's time reversal notice)
+* and ended frames with timestep too small
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pixel_logic_cosim.vvp"] delay=1n
 .model logic_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * output buffers

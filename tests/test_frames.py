@@ -199,6 +199,7 @@ def test_guard_is_centred_on_the_clear_threshold():
     lines = "\n".join(frames.SOLVER.netlist_lines(0.6879))
     assert f"tanh((v({frames.TIMING})-0.6879)/0.1)" in lines
     assert f"tanh((v({frames.CMP})-{{vdd/2}})/0.1)" in lines
+    assert f"tanh((v({frames.PULSE})-{{vdd/2}})/0.1)" in lines
     assert ".option klu" in lines
 
 
