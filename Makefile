@@ -72,11 +72,12 @@ solver: logic
 # each block's shortest bench at the crossed corners of benches/crossed.toml
 CROSSED = ss_cold_high,ff_hot_low,ss_cold_passives_fast,ff_hot_passives_slow
 CROSSED_BENCHES = startup stability sink dac droop timing core
+CROSSED_JOBS = 2
 crossed: logic
 	@mkdir -p runs
 	{ for bench in $(CROSSED_BENCHES); do \
-	    echo "$$ signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0"; \
-	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0; \
+	    echo "$$ signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j $(CROSSED_JOBS)"; \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j $(CROSSED_JOBS); \
 	  done; } 2>&1 | tee runs/crossed.txt
 
 unit:

@@ -62,7 +62,9 @@ xcompare_load compare_drain compare_drain 0 0 sg13_lv_nmos w=0.3u l=0.13u
 * each word is converted twice, with an acquisition after each conversion
 .ic v(ofs_hold)=0 v(ofs_gate)=0 v(gain_hold)=0 v(gain_gate)=0 v(cs)=0
 
-.tran 10n 146u
+* a 100 ns step limit gives both codes within 0.002% of a 10 ns limit at tt and ss_cold, on
+* 56% of its cpu time; the converter's edges are breakpoints of their sources
+.tran 100n 146u
 .save i(vdet)
 
 .meas tran code0_ua avg par('-i(vdet)*1e6') from=46u to=48u

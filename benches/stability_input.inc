@@ -7,9 +7,6 @@
 * gates tied straight to ptat_bias keep gmin stepping from finding the operating point at ss_cold.
 * vbl has only the five sinks of each copy on it and is taken straight from ptat_bias
 xbias_input vdd 0 vbp_ptat_input vbn_ptat_input vbl_input vbpc_input ptat_bias
-* starting levels of the self-bias loop: with fast passives at ss_cold and 1.08 V, gmin and source
-* stepping end in a state with no current in it
-.nodeset v(vbp_ptat_input)={vdd-0.35} v(vbn_ptat_input)=0.22
 cvbp_ptat_input vbp_ptat_input vdd 2p
 cvbn_ptat_input vbn_ptat_input 0 0.5p
 xmirror_p_input vbn_input vbp_ptat_input vdd vdd sg13_lv_pmos w=2u l=2u

@@ -16,7 +16,6 @@ vsink_vdet sink_vdet 0 0.9
 * a copy of the input block sets it. in the trimmed dark state the detector, its 1 mohm and the sink
 * leave m5 the 44 nA (32 counts) of the dark reading, so the copy is fed that current alone
 xsink_det_bias sink_vdd 0 sink_det_vbp sink_det_vbn sink_det_vbl sink_det_vbpc ptat_bias
-.nodeset v(sink_det_vbp)={vdd-0.35} v(sink_det_vbn)=0.22
 isink_residual sink_vdet sink_det_level 44n
 xsink_det_input sink_vdd 0 sink_det_level sink_det_hold sink_det_vbp sink_det_vbn sink_det_vbl input_rgc
 rsink_det_hold sink_det_hold sink_det_sum 10k

@@ -33,6 +33,19 @@ spread of the linearity error over mismatch samples, which the row on every samp
 allow. The advance network in the integrator cancels the constant part of the delay: the core's
 linearity is within 0.2% at the three corners and within 0.51% in each of twenty samples.
 
+## core_linearity_samples (project row, at most 1.0% in every sample at tt and ss_cold)
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 1 | 1:1 mirrors at L of 0.5 um, boost limited on vbpc, cascoded tail (the review's G1) | -0.49 to +0.51% over twenty samples |
+| 2 | the same circuit on new draws after a device was added to ptat_bias | -1.21 to +0.93%, ss_cold sample 4 over the row |
+| 3 | comparator mirrors, diodes, boost and limit at four times the area, L 1 um | nominal -2.12% at tt and -2.36% at ss_cold, delay 7.6 and 10.7 ns |
+| 4 | the same devices at four times the width, L 0.5 um | nominal -1.83% at tt and -2.40% at ss_cold, delay 5.1 and 9.5 ns |
+
+The error of each sample follows the comparator's boost energy a decision, set by the mismatch
+of its 0.5 um mirrors (doc/failures/comparator_core_samples.md). Larger mirrors match better
+but slow the decision beyond what the advance network cancels.
+
 ## Frame cost (plan budget, 170,000 device evaluations a pulse)
 
 Every solver setting tried on the acquisition slice is in doc/failures/frame_run_time.md, with

@@ -99,3 +99,34 @@ Every frame compares its serial reading with the comparator pulses that it count
 shows a difference, so a register that lost or gained a count cannot pass. The benches
 print the number of notices. No slice at the kept settings gave a notice. They appeared
 with gear at trtol 15 and 20 (up to 8 in 23 pulses) and with trap at up to 1.4 a pulse.
+
+## Stops at the end of a pulse and in the logic's co-simulation (decision node guard kept)
+
+A make test run with the guard above on the timing node, cmp and the comparator's decision node
+and inverters gave no figure for the frame, linearity and input_cap benches: seven frames
+stopped with timestep too small, all of them at 500 nA or 1.00 uA (frame at ss_cold 14.4 us and
+ff_hot 28.5 us, input_cap at 15 pF at ss_cold 6.1 us and ff_hot 12.1 us, linearity at 1.00 uA at
+tt 41.6 us, ss_cold 9.0 us and ff_hot 13.6 us). Each stop repeated at the same time when the
+frame was run again from its deck, so each could be studied alone.
+
+Two causes showed:
+
+- The logic's output delay. d_cosim cuts back any step that runs more than its output delay
+  past an output of Icarus, to a point just after that output. At 10 ps nearly every step
+  that held a pulse edge was cut back, ngspice then rejected points that Icarus had already
+  passed (the shim's time reversal notices, 8 to 20 in the runs before each stop), and some
+  of those cuts ended with steps under the minimum. With the delay at 1 ns, the frame decks'
+  step limit, no step is cut back: the seven frames ran with no notice, four of them ran past
+  the time of their stop, two were ended before they reached it, and one stopped earlier.
+- The pulse latch's turn. The 1.00 uA linearity frame at ss_cold stopped again at 3.84 us with
+  the 1 ns delay and no notice. Every node saved up to the stop shows the end of a pulse:
+  clear at 0.79 V, pulse halfway down at 0.60 V and the kit buffer behind it at its threshold,
+  with steps of 0.2 to 0.3 ns spanning the latch's turn. A guard term on pulse, 0.1 V wide at
+  mid-supply like the cmp term, shortens the steps through both edges of pulse; with it the
+  same frame ran past 17 us with no notice, and the first stop at 9.0 us (with the 10 ps
+  delay) did not recur.
+
+Fix: d_cosim's output delay is 1 ns in circuits/logic_cosim.sp, about the kit flip-flop and
+buffer delay at ss_cold, which nothing in the pixel depends on (qout is sampled 10 ns before a
+shift edge and the DAC phases start 10 ns after one), and the guard has a fifth term,
+tanh((v(xpix.pulse) - vdd/2) / 0.1).
