@@ -60,7 +60,7 @@ def idle_controls():
             "vninit ninit_source 0 pwl(0 0 280n 0 281n {vdd})", "rninit ninit_source ninit 100"]
 
 
-def acquisition_deck(folder, offset_word):
+def acquisition_deck(folder, offset_word, threshold):
     return "\n".join([
         "* acquisition at full count, logic in d_cosim",
         *frames.pixel_lines(cosim_view_own_supply(folder)),
@@ -70,9 +70,10 @@ def acquisition_deck(folder, offset_word):
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
         ".csparam half={vdd/2}",
         ".csparam supply={vdd}",
+        *frames.SOLVER.netlist_lines(threshold),
         ".save i(vsup) i(vvrefh) i(vvrefo) i(vpins) v(xpix.pulse)",
         ".control",
-        f"tran 10n {WINDOW[1]:.6e} 0 2n",
+        *frames.SOLVER.control_lines(WINDOW[1]),
         *power_lines(WINDOW),
         "let pins_power = -$&supply * i(vpins)",
         f"meas tran pins_w avg pins_power from={WINDOW[0]:.6e} to={WINDOW[1]:.6e}",
@@ -119,7 +120,7 @@ def logic_deck():
         ".endc", ".end"]) + "\n"
 
 
-def communication_deck(folder, offset_word):
+def communication_deck(folder, offset_word, threshold):
     schedule = Schedule(offset_word, frames.GAIN_WORD)
     phase = schedule.first
     return "\n".join([
@@ -129,9 +130,10 @@ def communication_deck(folder, offset_word):
         *deck_lines(schedule),
         *frames.reset_state(os.path.join(folder, "reset_state"), offset_word, frames.GAIN_WORD, frames.DARK + FULL_SIGNAL, 15e-12),
         ".csparam supply={vdd}",
+        *frames.SOLVER.netlist_lines(threshold),
         ".save i(vsup) i(vvrefh) i(vvrefo)",
         ".control",
-        f"tran 10n {phase.end:.6e} 0 2n",
+        *frames.SOLVER.control_lines(phase.end),
         *power_lines((phase.start, phase.end)),
         ".endc", ".end"]) + "\n"
 
@@ -149,12 +151,12 @@ def frame_average(acquisition_uw, logic_uw, communication_uw):
     return (ACQUISITION * (acquisition_uw + logic_uw) + (FRAME - ACQUISITION) * communication_uw) / FRAME
 
 
-def power_task(name, offset_word):
+def power_task(name, offset_word, threshold):
     """One of the three decks, its reset state included, run to its printed figures."""
     def task():
         folder = frames.run_folder(name)
-        text = {"acquisition": lambda: acquisition_deck(folder, offset_word), "logic": logic_deck,
-                "communication": lambda: communication_deck(folder, offset_word)}[name]()
+        text = {"acquisition": lambda: acquisition_deck(folder, offset_word, threshold), "logic": logic_deck,
+                "communication": lambda: communication_deck(folder, offset_word, threshold)}[name]()
         frames.simulate(folder, text)
         return folder
     return task
@@ -162,7 +164,9 @@ def power_task(name, offset_word):
 
 def main():
     offset_word = frames.dark_code()
-    folders = frames.run_all({name: power_task(name, offset_word) for name in ("acquisition", "logic", "communication")})
+    # the pixel decks run with the frame solver and its step guard (doc/failures/frame_timestep.md)
+    threshold = frames.clear_threshold()
+    folders = frames.run_all({name: power_task(name, offset_word, threshold) for name in ("acquisition", "logic", "communication")})
     found = {"offset_word": offset_word}
     for name, folder in folders.items():
         found[f"{name}_uw"] = printed(folder, "total_uw")

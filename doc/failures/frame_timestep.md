@@ -130,3 +130,11 @@ Fix: d_cosim's output delay is 1 ns in circuits/logic_cosim.sp, about the kit fl
 buffer delay at ss_cold, which nothing in the pixel depends on (qout is sampled 10 ns before a
 shift edge and the DAC phases start 10 ns after one), and the guard has a fifth term,
 tanh((v(xpix.pulse) - vdd/2) / 0.1).
+
+With both changes, a make test run on a clean clone ran 29 of the 30 frames of the frame,
+linearity and input_cap benches to their read-out with no time reversal notice. The dark frame
+after the gain refresh at ff_hot stopped at 143.0 us, during the readout phase after the
+measured acquisition, and linearity has no figure at ff_hot; it is on the pending list. The
+power bench's pixel decks still ran without the frame solver, and its acquisition deck stopped
+at 2.16 us; they now use the frame solver and step guard, with which the bench gives 9.49 uW and
+96.9 fJ a count at tt.
