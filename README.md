@@ -59,7 +59,19 @@ Estimated from the devices by `make area` (benches/area.py): MOS gate area times
 spacing and wiring, cmim plates with 1.2 um each way times 1.1, rppd bodies times 1.2, and the
 logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 
-@@AREA@@
+| Block | Estimated area (um2) |
+|---|---|
+| ptat_bias | 3,115 |
+| input_rgc | 2,202 |
+| dark_sink | 425 |
+| trim_dac | 227 |
+| dac_caps | 3,550 |
+| ctia | 723 |
+| comparator | 173 |
+| reset_path | 126 |
+| pixel_logic | 1,097 |
+| core (ctia, comparator, reset_path, dac_caps) | 4,573 of 7,000 |
+| pixel | 11,638 of 12,100 |
 
 The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
@@ -67,10 +79,49 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from `runs/test.txt`, the output of `bash .ci/run` on a clean clone of
-@@COMMIT@@, from which this commit differs only in records and documents.
+layout yet. Unless a line says otherwise, the figures are from `bash .ci/run` on a clean clone of
+commit 3ec90de with an empty HOME (96 minutes on 8 cores, with other runs beside it), read from
+its report; that run ended with SIGNOFF FAIL because of the faults it found, which the later
+commits mend or list. Its output was not kept, and runs/test.txt holds the part of the run of
+the present circuits that finished within the session (see its first line).
 
-@@RESULTS@@
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, reading at 1.00 uA | 675 to 825 counts | 704 | - | - | met |
+| function, read-out errors | 0 | 0 | 0 (605 counts) | 0 (817 counts) | met |
+| linearity, worse refresh phase | at most 3% | 0.92% | 1.25% | no figure: a dark frame stopped | open at ff_hot |
+| input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (374 counts) | 0% (321) | 0% (445) | met |
+| core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
+| core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
+| core_delay (own row) | at most 3 ns | 3.07 ns | 5.57 ns | 1.14 ns | open at tt and ss_cold |
+| comparator_static (own rows) | 0.8 uA at tt, 1 uA | 0.65 uA | 0.50 uA | 0.90 uA | met |
+| bias_ripple_vbp, bias_ripple_vbn (own rows) | at most 1 mV | 0.28, 0.36 mV | 0.35 mV (vbp, worst) | 0.38 mV (vbn, worst) | met |
+| timing rows: six switch gaps (own rows) | at least 0.1 ns | | | 0.13 ns (least, end of pulse) | met |
+| count_late delay (own rows) | 15 to 60 ns | | | 26.4 to 39.7 ns over the corners | met |
+| switch states with full high and count low, extra pulses (own rows) | 0 | 0 | 0 | 0 | met |
+| slice_period_error (own row) | at most 0.2% | | | 0.119% (worst) | met (least 0.033%) |
+| sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
+| sink_code1023 | 5.5 to 8 uA | | 6.43 uA (least) | 7.64 uA | met |
+| sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | | | met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.61 to 1.76 LSB | - | - | met |
+| dac_step_corners (own row) | 0 to 2 LSB | - | 0.16 LSB | 1.82 LSB | met |
+| droop_offset, droop_gain | at most 2 mV | - | - | 0.05, 1.90 mV | met |
+| input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners (signoff sim of the stability bench on this commit; the run of 3ec90de, whose bench had node sets since removed, found no operating point at ss_cold) |
+| bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
+| power | at most 10 uW | 9.49 uW | - | - | met (signoff sim of the power bench on this commit) |
+| switching_energy (own row) | at most 100 fJ | 96.9 fJ | - | - | met (the same run) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
+| model_agreement, fpn, flow rows | | - | - | - | not built |
+
+The frames cost 357,000, 375,000 and 339,000 device evaluations a pulse at tt, ss_cold and ff_hot
+(1,475, 1,323 and 1,649 CPU s for the frame), against the plan's 170,000; the step guard on the
+pulse latch and the frame solver are in doc/failures/frame_timestep.md. The sink moves by 1.0,
+0.7 and 3.3 nA during communication against the plan's 25 nA. Over-trim recovery takes 9.27,
+12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
+decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error
+(doc/failures/comparator_core_samples.md). `make mc` and a whole `make crossed` have not been
+run on this circuit: runs/crossed.txt holds an earlier circuit's run, and the crossed runs of
+the stability bench's operating point are in doc/failures/stability_op_crossed.md.
 
 ## Use
 

@@ -52,7 +52,9 @@ Every solver setting tried on the acquisition slice is in doc/failures/frame_run
 its iterations, evaluations and period error. The kept setting (gear, reltol 1e-4, trtol 7
 through xtrtol, KLU, a 1 ns step limit and the step guard) costs about 280,000 to 306,000
 evaluations a pulse on the 1.00 uA slice over the three corners and 296,000 on the frame at tt,
-about 1.75 times the budget. Cheaper settings failed the 0.2% agreement with reltol 1e-5 at
+about 1.75 times the budget. With the guard's term on the pulse latch, which ended the frames'
+stops at pulse ends, the frames of a clean-clone run of 3ec90de cost 357,000, 375,000 and
+339,000 evaluations a pulse at tt, ss_cold and ff_hot. Cheaper settings failed the 0.2% agreement with reltol 1e-5 at
 ss_cold or ff_hot or stopped with timestep too small.
 
 ## Over-trim recovery (plan budget, 10 us)
