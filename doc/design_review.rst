@@ -312,7 +312,7 @@ deck's solver statistics.
        filters. ctia, comparator and reset_path hold 0.13 mm of rppd in all.
      - bias_ripple rows; area table of the README
    * - G6
-     - radvance's own capacitance to substrate exceeded its share of the lead, so the lead
+     - radvance's own capacitance to substrate exceeded its share of the time advance, so the advance
        would move once extracted.
      - serious
      - Three quarters of the integrator's capacitance sit in cadvance and radvance is
@@ -373,7 +373,7 @@ Review of the repaired budgets
        share the 100 fJ a count.
      - core_delay row, pending at tt and ss_cold
    * - W2
-     - A per-sample core bar of 1.5% left nothing for droop, phase and the extracted lead.
+     - A per-sample core bar of 1.5% left nothing for droop, phase and the extracted time advance.
      - serious
      - The bar is 1.0% in every sample, as at every corner.
      - signoff/core_mismatch.toml

@@ -120,7 +120,7 @@ pulse latch and the frame solver are in doc/failures/frame_timestep.md. The sink
 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
 decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error
 (doc/failures/comparator_core_samples.md). `make mc` and a whole `make crossed` have not been
-run on this circuit: runs/crossed.txt holds an earlier circuit's run, and the crossed runs of
+run on this circuit: runs/crossed.txt holds an earlier circuit's run (commit ca374e4), and the crossed runs of
 the stability bench's operating point are in doc/failures/stability_op_crossed.md.
 
 ## Use

@@ -28,7 +28,7 @@ Acquisition slices of 1.4 to 15 us with all node voltages saved up to the stop (
 beside the slice bench, outside the project) show where it happens: every stop falls at the
 end of a pulse, where the one-shot's timing node reaches the threshold of the clear inverter
 and the latch resets, or at a decision, where cmp rises through the latch's threshold. Before
-each stop the step had grown to 0.5 to 3.6 ns on the slow ramp that leads to the event, and
+each stop the step had grown to 0.5 to 3.6 ns on the slow ramp before the event, and
 the step that spans the event fails to converge. ngspice then cuts the step by eight again and
 again down to 2.5e-21 s and never converges, where a shorter step from the last accepted
 point should: the stop is not the event itself but the failure to recover from one rejected
