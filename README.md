@@ -79,11 +79,10 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. Unless a line says otherwise, the figures are from `bash .ci/run` on a clean clone of
-commit 3ec90de with an empty HOME (96 minutes on 8 cores, with other runs beside it), read from
-its report; that run ended with SIGNOFF FAIL because of the faults it found, which the later
-commits mend or list. Its output was not kept, and runs/test.txt holds the part of the run of
-the present circuits that finished within the session (see its first line).
+layout yet. The rows are from `runs/test.txt`, the verbatim output of `bash .ci/run` on a clean
+clone of commit 717cfc4 with an empty HOME (exit 0 after 71 minutes on 8 cores, pixel SIGNOFF
+OPEN with every miss on the pending list), from which this commit differs only in records,
+documents and pending reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -106,15 +105,15 @@ the present circuits that finished within the session (see its first line).
 | dac_step, 30 samples at tt | 0 to 2 LSB | 0.61 to 1.76 LSB | - | - | met |
 | dac_step_corners (own row) | 0 to 2 LSB | - | 0.16 LSB | 1.82 LSB | met |
 | droop_offset, droop_gain | at most 2 mV | - | - | 0.05, 1.90 mV | met |
-| input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners (signoff sim of the stability bench on this commit; the run of 3ec90de, whose bench had node sets since removed, found no operating point at ss_cold) |
+| input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
 | bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
-| power | at most 10 uW | 9.49 uW | - | - | met (signoff sim of the power bench on this commit) |
-| switching_energy (own row) | at most 100 fJ | 96.9 fJ | - | - | met (the same run) |
+| power | at most 10 uW | 9.49 uW | - | - | met |
+| switching_energy (own row) | at most 100 fJ | 96.9 fJ | - | - | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
 The frames cost 357,000, 375,000 and 339,000 device evaluations a pulse at tt, ss_cold and ff_hot
-(1,475, 1,323 and 1,649 CPU s for the frame), against the plan's 170,000; the step guard on the
+(1,139, 1,015 and 1,217 CPU s for the frame), against the plan's 170,000; the step guard on the
 pulse latch and the frame solver are in doc/failures/frame_timestep.md. The sink moves by 1.0,
 0.7 and 3.3 nA during communication against the plan's 25 nA. Over-trim recovery takes 9.27,
 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
