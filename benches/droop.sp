@@ -30,7 +30,7 @@ vphi2 phi2_source 0 pwl(0n 0 1700n 0 1701n {vdd} 1779n {vdd} 1780n 0 1900n 0 190
 rphi2 phi2_source phi2 100
 vedac edac_source 0 pwl(0n 0 1595n 0 1596n {vdd} 3595n {vdd} 3596n 0 101595n 0 101596n {vdd} 103595n {vdd} 103596n 0 201595n 0 201596n {vdd} 203595n {vdd} 203596n 0)
 redac edac_source edac 100
-vq0 q0_source 0 pwl(0n 0 1790n 0 1791n {vdd} 1990n {vdd} 1991n 0 3190n 0 3191n {vdd} 3640n {vdd} 3641n 0 101790n 0 101791n {vdd} 101990n {vdd} 101991n 0 102590n 0 102591n {vdd} 103190n {vdd} 103191n 0 201790n 0 201791n {vdd} 201990n {vdd} 201991n 0 203190n 0 203191n {vdd} 203640n {vdd} 203641n 0)
+vq0 q0_source 0 pwl(0n 0 1590n 0 1591n {vdd*bit(ofs_code,0)} 1790n {vdd*bit(ofs_code,0)} 1791n {vdd*bit(ofs_code,1)} 1990n {vdd*bit(ofs_code,1)} 1991n {vdd*bit(ofs_code,2)} 2190n {vdd*bit(ofs_code,2)} 2191n {vdd*bit(ofs_code,3)} 2390n {vdd*bit(ofs_code,3)} 2391n {vdd*bit(ofs_code,4)} 2590n {vdd*bit(ofs_code,4)} 2591n {vdd*bit(ofs_code,5)} 2790n {vdd*bit(ofs_code,5)} 2791n {vdd*bit(ofs_code,6)} 2990n {vdd*bit(ofs_code,6)} 2991n {vdd*bit(ofs_code,7)} 3190n {vdd*bit(ofs_code,7)} 3191n {vdd*bit(ofs_code,8)} 3390n {vdd*bit(ofs_code,8)} 3391n {vdd*bit(ofs_code,9)} 3640n {vdd*bit(ofs_code,9)} 3641n 0 101590n 0 101591n {vdd*bit(gain_code,0)} 101790n {vdd*bit(gain_code,0)} 101791n {vdd*bit(gain_code,1)} 101990n {vdd*bit(gain_code,1)} 101991n {vdd*bit(gain_code,2)} 102190n {vdd*bit(gain_code,2)} 102191n {vdd*bit(gain_code,3)} 102390n {vdd*bit(gain_code,3)} 102391n {vdd*bit(gain_code,4)} 102590n {vdd*bit(gain_code,4)} 102591n {vdd*bit(gain_code,5)} 102790n {vdd*bit(gain_code,5)} 102791n {vdd*bit(gain_code,6)} 102990n {vdd*bit(gain_code,6)} 102991n {vdd*bit(gain_code,7)} 103190n {vdd*bit(gain_code,7)} 103191n {vdd*bit(gain_code,8)} 103390n {vdd*bit(gain_code,8)} 103391n {vdd*bit(gain_code,9)} 103640n {vdd*bit(gain_code,9)} 103641n 0 201590n 0 201591n {vdd*bit(ofs_code,0)} 201790n {vdd*bit(ofs_code,0)} 201791n {vdd*bit(ofs_code,1)} 201990n {vdd*bit(ofs_code,1)} 201991n {vdd*bit(ofs_code,2)} 202190n {vdd*bit(ofs_code,2)} 202191n {vdd*bit(ofs_code,3)} 202390n {vdd*bit(ofs_code,3)} 202391n {vdd*bit(ofs_code,4)} 202590n {vdd*bit(ofs_code,4)} 202591n {vdd*bit(ofs_code,5)} 202790n {vdd*bit(ofs_code,5)} 202791n {vdd*bit(ofs_code,6)} 202990n {vdd*bit(ofs_code,6)} 202991n {vdd*bit(ofs_code,7)} 203190n {vdd*bit(ofs_code,7)} 203191n {vdd*bit(ofs_code,8)} 203390n {vdd*bit(ofs_code,8)} 203391n {vdd*bit(ofs_code,9)} 203640n {vdd*bit(ofs_code,9)} 203641n 0)
 rq0 q0_source q0 100
 vcal cal_source 0 pwl(0n 0 101500n 0 101501n {vdd} 201500n {vdd} 201501n 0)
 rcal cal_source cal 100
@@ -58,8 +58,10 @@ icompare vdd compare_tail 200n
 xcompare compare_drain gain_gate compare_tail vdd sg13_lv_pmos w=0.5u l=0.2u
 xcompare_load compare_drain compare_drain 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
-* offset code 770 and gain code 226, refreshed on alternate frames from their loaded levels
-.ic v(ofs_hold)=0.375977 v(ofs_gate)=0.375977 v(gain_hold)=0.198633 v(gain_gate)=0.198633 v(cs)=0.198633
+* offset and gain codes, refreshed on alternate frames from their loaded levels
+.param ofs_code=770 gain_code=226
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+.ic v(ofs_hold)={ofs_code*0.5/1024} v(ofs_gate)={ofs_code*0.5/1024} v(gain_hold)={gain_code*0.9/1024} v(gain_gate)={gain_code*0.9/1024} v(cs)={gain_code*0.9/1024}
 
 .tran 50n 300u
 .save v(ofs_gate) v(gain_gate)
