@@ -22,6 +22,10 @@ xlow cs low_on vrefl vss sg13_lv_nmos w=0.6u l=0.13u
 xone_n cs one_on one vss sg13_lv_nmos w=3u l=0.5u
 xone_p cs one_off one vdd sg13_lv_pmos w=2.4u l=0.13u $ cs ends phi1 within 0.02 mV of vrefo and 0.22 mV of vrefh at tt
 
+* cs held at vrefo while edac is low, so that each off share switch sees a fixed level and
+* not the level of the other hold's last conversion
+xpark cs edac vrefo vrefh sg13_lv_pmos w=0.3u l=0.13u
+
 * share drive
 * both share gates are nors that take the phase through one pmos
 xphase2 phi2_n phi2 edac vdd vss trim_dac_nand2
@@ -33,8 +37,9 @@ xshare_gain_p share_gain_on cal_n share_supply vdd sg13_lv_pmos w=1.2u l=0.13u
 xshare_gain_phase share_gain_on phi2_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xshare_gain_word share_gain_on cal_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* the main pmos to the offset hold turns off to vdd, because cs reaches vrefh in gain conversions
+* complements at vdd
 xshare_ofs_full share_ofs_full share_ofs_on vdd vss trim_dac_inv
+xshare_gain_full share_gain_full share_gain_on vdd vss trim_dac_inv
 
 * gates that stay on over a hold swing to vrefh only, because an nmos channel under a gate at vdd
 * tunnels 1 to 5 pA into the hold at ff_hot
@@ -44,28 +49,51 @@ xiso_off iso_off count vrefh vss trim_dac_inv
 xiso_on iso_on iso_off vrefh vss trim_dac_inv
 
 * share switch to the offset hold
-* hold-side pmos wells sit at vrefh, which cuts their junction leakage into the holds.
-* the longer nmos has the lower threshold, so the share still ends near 0.5 V at ss_cold, where
-* 0.3u/0.13u left the hold 10 mV short in conversions that climb that high
-xso_n cs share_ofs_on ofs_hold vss sg13_lv_nmos w=0.45u l=0.25u
+* the long nmos pair has the lower threshold, so the share still ends near 0.5 V at ss_cold;
+* the pmos turns off to vdd, because cs reaches vrefh in gain conversions
+xso_n1 cs share_ofs_on ofs_mid vss sg13_lv_nmos w=0.9u l=0.25u
+xso_n2 ofs_mid share_ofs_on ofs_hold vss sg13_lv_nmos w=0.9u l=0.25u
 xso_p cs share_ofs_full ofs_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.225u l=0.25u
+xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.45u l=0.25u
 xso_dp ofs_hold share_ofs_on ofs_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
 
+* middle of the offset pair held in acquisition: at vrefl after a conversion of code 0, so
+* that the hold at 0 V sees no drain voltage, and at vrefo after any other code
+xmid_low ofs_mid zero mid_low vss sg13_lv_nmos w=0.3u l=0.13u
+xmid_low_on mid_low count vrefl vss sg13_lv_nmos w=0.3u l=0.13u
+xmid_high ofs_mid zero mid_high vrefh sg13_lv_pmos w=0.3u l=0.13u
+xmid_high_on mid_high iso_off vrefo vrefh sg13_lv_pmos w=0.3u l=0.13u
+
+* zero-code memory
+* seen is set by a one in an offset conversion and cleared while edac is low; each offset
+* share copies it into zero. The keepers are long and narrow, so the set and load pairs win
+xseen_keep seen seen_n vdd vss trim_dac_keeper
+xseen_n_keep seen_n seen vdd vss trim_dac_keeper
+xseen_set seen_n one_on seen_set vss sg13_lv_nmos w=0.6u l=0.13u
+xseen_set_word seen_set cal_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xseen_clear seen_n edac vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xzero_keep zero zero_n vdd vss trim_dac_keeper
+xzero_n_keep zero_n zero vdd vss trim_dac_keeper
+xzero_clear zero share_ofs_on zero_clear vss sg13_lv_nmos w=0.6u l=0.13u
+xzero_clear_seen zero_clear seen vss vss sg13_lv_nmos w=0.6u l=0.13u
+xzero_set zero_n share_ofs_on zero_set vss sg13_lv_nmos w=0.6u l=0.13u
+xzero_set_seen zero_set seen_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+
 * share switch to the gain hold
-* the longer nmos has the lower threshold, so it still passes the 0.45 V gain level at ss_cold,
-* where the pmos is below threshold; 0.5u/0.35u holds the step at ss_cold above zero, against
-* more leakage at ff_hot
-xsg_n cs share_gain_on gain_hold vss sg13_lv_nmos w=0.5u l=0.35u
-xsg_p cs share_gain_off gain_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.25u l=0.35u
-xsg_dp gain_hold share_gain_on gain_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
+* two short nmos in series under a bootstrapped gate. A long nmos, which still passes
+* 0.45 V at ss_cold from a gate at vdd, leaks 50 pA into a hold at 0.1 V at ff_hot; the
+* short pair under cs plus about 1 V leaks 7 pA there and passes every level at ss_cold
+xsg_boost share_gain_gate cs share_gain_on share_gain_full phi1 vdd vss trim_dac_boost
+xsg_n1 cs share_gain_gate gain_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xsg_n2 gain_mid share_gain_gate gain_hold vss sg13_lv_nmos w=0.6u l=0.13u
+xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
 
 * diffusion trim
-* each fF of junction that a hold carries beyond cs lowers the step by 0.34 LSB; each 0.1 um of
-* width here lowers it by about 0.06 LSB, and the widths balance the long xone_n on cs
-xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=1.2u l=0.13u
-xjg gain_hold vss gain_hold vss sg13_lv_nmos w=1.4u l=0.13u
+* each fF of junction that a hold carries beyond cs lowers its step by 0.34 LSB, about 0.06 LSB
+* for each 0.1 um of width here; they balance the bootstrap's charge on the gain side
+xjs cs vss cs vss sg13_lv_nmos w=0.5u l=0.13u
+xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=0.3u l=0.13u
+xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.5u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
 xio_n ofs_hold iso_on ofs_gate vss sg13_lv_nmos w=0.3u l=0.13u
@@ -85,6 +113,7 @@ xig_c gain_gate vss cap_cmim w=5.73u l=5.73u
 xw_cs cs vss cparasitic c=2f
 xw_ofs ofs_hold vss cparasitic c=2f
 xw_gain gain_hold vss cparasitic c=2f
+xw_ofs_mid ofs_mid vss cparasitic c=1f
 xw_ofs_gate ofs_gate vss cparasitic c=5f
 xw_gain_gate gain_gate vss cparasitic c=5f
 
@@ -108,3 +137,32 @@ xnb out b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends trim_dac_nor2
+
+.subckt trim_dac_boost gate in on off empty vdd vss
+* capacitor charged to vdd while off
+* the bottom plate is emptied on the sample phase, after the gate has fallen, because
+* emptying it at the end of the share drew charge off cs through the lift device
+xcap boost lift cap_cmim w=5u l=5u
+xcharge boost gate vdd boost sg13_lv_pmos w=0.3u l=0.13u
+xempty lift empty vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* on: the capacitor stands on in and drives the gate
+xdrive gate lower boost boost sg13_lv_pmos w=0.3u l=0.13u
+xlift lift gate in vss sg13_lv_nmos w=0.3u l=0.13u
+xlower lower on lift vss sg13_lv_nmos w=0.3u l=0.13u
+xlower_follow lower gate lift vss sg13_lv_nmos w=0.3u l=0.13u $ keeps lower on lift where xlower stops, so xdrive sees no more than the capacitor
+xraise lower on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* off: the cascode keeps the boosted gate off the clearing device
+xcascode gate vdd clear vss sg13_lv_nmos w=0.3u l=0.13u
+xclear clear off vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* wire loads
+xw_boost boost vss cparasitic c=1f
+xw_lift lift vss cparasitic c=1f
+.ends trim_dac_boost
+
+.subckt trim_dac_keeper out in vdd vss
+xn out in vss vss sg13_lv_nmos w=0.15u l=1u
+xp out in vdd vdd sg13_lv_pmos w=0.15u l=1u
+.ends trim_dac_keeper

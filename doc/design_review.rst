@@ -401,4 +401,9 @@ Review of the repaired budgets
      - serious
      - s_intb drives the pmos half, and the blanked state closes S_in from enable itself.
      - timing_full_state and timing_count_low_state rows
-
+   * - W7
+     - At offset code 0 and gain code 114 the holds drooped 53 and 11 mV at ff_hot.
+     - serious
+     - cs held at vrefo, bootstrapped gain share, offset share's middle held by a zero-code
+       latch.
+     - droop_offset_codes, droop_gain_codes rows
