@@ -36,6 +36,40 @@ ptat_bias decoupled by a pmos in inversion, so that their switching stays off vb
 Frame decks start from the last point of a power-up run in the reset state, because the whole
 pixel with the logic in d_cosim finds no operating point of its own at ss_cold.
 
+## Operation
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | pixel supply |
+| det | analog | held under vdd by the input block | detector node |
+| vrefh | reference | 0.90 V | level of a one in the gain word, and the integrator's reset level |
+| vrefo | reference | 0.50 V | level of a one in the offset word; holds cs between conversions |
+| vrefl | reference | 0 V | level of a zero |
+| count | input | logic | high for acquisition, low for communication |
+| ninit | input | logic, active low | clears the register |
+| clk | input | logic | shift clock in communication, one pulse in each DAC cycle |
+| edac | input | logic | high for the ten DAC cycles |
+| cal | input | logic | low refreshes the offset hold, high the gain hold |
+| phi1, phi2 | input | logic, non-overlapping | DAC sample and share phases |
+| qin, qout | input, output | logic | serial word in, count out, least significant bit first |
+
+The DAC's rows are met with each reference driven through 1 kOhm with 10 pF at the pixel, as in
+the DAC bench, and a slower reference source is not covered.
+
+Each frame is a communication phase with count low followed by 96 us of acquisition with count
+high, as benches/stimulus.py drives them. 100 ns after count falls, ten clk cycles of 100 ns
+shift the count out on qout and the new word in on qin, least significant bit first. edac then
+stays high for ten DAC cycles of 200 ns, each with phi1 from 10 to 90 ns, phi2 from 100 to
+180 ns and a clk pulse at 185 ns. cal low refreshes the offset hold and high the gain hold, on
+alternate frames. count rises 20 ns after the last cycle, with ninit low from 10 ns before that
+rise to 80 ns after it. The phases must not be shorter, because the shares are shown to complete
+at the slow corners only within them. A changed word counts from its second refresh.
+
+The offset word sets the sink level to code x vrefo / 1024, so code 0 turns the sink off and
+one code is about 6.8 nA at tt (sink bench). The gain word sets the comparator's threshold to
+code x vrefh / 1024 and is used from code 114 to 511, the range that the design review gives,
+with 226 as the nominal word.
+
 ## Blocks
 
 | Block | File | Function |
