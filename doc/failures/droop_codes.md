@@ -48,10 +48,10 @@ ff_hot, and 0.40 to 1.61 LSB over the 30 samples at tt (schematic, signoff sim o
 tree before the commit that carries the fix).
 
 Still open:
-- Offset codes from 1 to about 300 droop by 6.6 mV (code 300) to 78.5 mV (code 1) at ff_hot.
-  The hold is then near 0 V and the middle sits at vrefo, so the long nmos next to the hold has
-  little negative gate voltage. These codes set a sink of under 2 uA, and the frame bench's dark codes are 647 at
-  ff_hot, 723 at tt and 809 at ss_cold.
+- Offset codes from 1 to about 500 droop by 78.5 mV (code 1), 6.6 mV (code 300) and 2.1 mV
+  (code 500) at ff_hot. The hold is then below about 0.25 V while the middle sits at vrefo, so
+  the long nmos next to the hold has too little negative gate voltage. These codes set a sink of under
+  3.5 uA, and the frame bench's dark codes are 647 at ff_hot, 723 at tt and 809 at ss_cold.
 - During the first nanoseconds of a gain share the bootstrapped gate stands up to 1.89 V above
   the hold side of the pair at ff_hot, until cs and the hold meet. Between cs and the gate it
   stays within 1.21 V.
