@@ -91,9 +91,8 @@ xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
 * diffusion trim
 * each fF of junction that a hold carries beyond cs lowers its step by 0.34 LSB, about 0.06 LSB
 * for each 0.1 um of width here; they balance the bootstrap's charge on the gain side
-xjs cs vss cs vss sg13_lv_nmos w=0.5u l=0.13u
-xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=0.3u l=0.13u
-xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.5u l=0.13u
+xjs cs vss cs vss sg13_lv_nmos w=0.2u l=0.13u
+xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.2u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
 xio_n ofs_hold iso_on ofs_gate vss sg13_lv_nmos w=0.3u l=0.13u
@@ -140,8 +139,8 @@ xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 
 .subckt trim_dac_boost gate in on off empty vdd vss
 * capacitor charged to vdd while off
-* the bottom plate is emptied on the sample phase, after the gate has fallen, because
-* emptying it at the end of the share drew charge off cs through the lift device
+* the bottom plate is emptied on phi1, when the gate is surely low, so that xlift and xempty
+* are never on together between cs and vss
 xcap boost lift cap_cmim w=5u l=5u
 xcharge boost gate vdd boost sg13_lv_pmos w=0.3u l=0.13u
 xempty lift empty vss vss sg13_lv_nmos w=0.3u l=0.13u
