@@ -113,11 +113,11 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit a4ea439 with an
-empty HOME (exit 0 after 91 minutes on 8 cores, pixel SIGNOFF OPEN with every miss on the
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit e16e987 with an
+empty HOME (exit 0 after 84 minutes on 8 cores, pixel SIGNOFF OPEN with every miss on the
 pending list). `runs/test.txt` holds its output verbatim with the values tables, and the
 figures that the tables leave out (readings, linearity at tt and ss_cold, costs a pulse) are
-from its bench logs. This commit differs from a4ea439 only in records, documents and pending
+from its bench logs. This commit differs from e16e987 only in records, documents and pending
 reasons.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
@@ -128,7 +128,7 @@ through 1 kOhm with 10 pF.
 |---|---|---|---|---|---|
 | function_typical, reading at 1.00 uA | 675 to 825 counts | 699 | - | - | met |
 | function, read-out errors | 0 | 0 | 0 (602 counts) | 0 (802 counts) | met |
-| linearity, worse refresh phase | at most 3% | 0.76% | 0.89% | no figure: a frame stopped | open at ff_hot |
+| linearity, worse refresh phase | at most 3% | 0.91% | 0.89% | no figure: a frame stopped | open at ff_hot |
 | input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (371 counts) | 0% (319) | 0% (432) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
 | core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
@@ -138,14 +138,14 @@ through 1 kOhm with 10 pF.
 | timing rows: six switch gaps (own rows) | at least 0.1 ns | | | 0.13 ns (least, end of pulse) | met |
 | count_late delay (own rows) | 15 to 60 ns | | | 26.4 to 39.7 ns over the corners | met |
 | switch states with full high and count low, extra pulses (own rows) | 0 | 0 | 0 | 0 | met |
-| slice_period_error (own row) | at most 0.2% | | | 0.092% (worst) | met (least 0.033%) |
+| slice_period_error (own row) | at most 0.2% | | | 0.089% (worst) | met (least 0.033%) |
 | sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
 | sink_code1023 | 5.5 to 8 uA | 7.00 uA | 6.43 uA (least) | 7.65 uA | met |
 | sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | | | met |
-| dac_step, 30 samples at tt | 0 to 2 LSB | 0.40 to 1.61 LSB | - | - | met |
-| dac_step_corners (own row), worse hold | 0 to 2 LSB | 1.18 LSB | 0.24 LSB | 1.82 LSB | met |
-| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.74, 0.39 mV | met |
-| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.12 mV (offset 666), 1.75 mV (gain 114) | met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.70 LSB | - | - | met |
+| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.24 LSB | 1.82 LSB | met |
+| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.76, 0.39 mV | met |
+| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.13 mV (offset 666), 1.75 mV (gain 114) | met |
 | input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
 | bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
 | power | at most 10 uW | 9.49 uW | - | - | met |
@@ -153,14 +153,14 @@ through 1 kOhm with 10 pF.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-Offset codes from 1 to about 500 droop by more than 2 mV at ff_hot (78.5 mV at code 1, 6.6 mV
-at code 300 and 2.1 mV at code 500, droop bench on the circuit of a4ea439). The frame bench's
-dark codes are 723, 809 and 647 at tt, ss_cold and ff_hot (doc/failures/droop_codes.md).
+Offset codes from 1 to about 500 droop by more than 2 mV at ff_hot (78.6 mV at code 1, 6.6 mV at
+code 300 and 2.1 mV at code 500, droop bench on the circuit of e16e987). The frame bench's dark
+codes are 723, 809 and 647 at tt, ss_cold and ff_hot (doc/failures/droop_codes.md).
 
-The frames cost 417,000, 438,000 and 396,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (1,303, 1,176 and 1,409 CPU s for the frame), against the plan's 170,000; the step guard
+The frames cost 415,000, 436,000 and 394,000 device evaluations a pulse at tt, ss_cold and
+ff_hot (1,424, 1,297 and 1,573 CPU s for the frame), against the plan's 170,000; the step guard
 on the pulse latch and the frame solver are in doc/failures/frame_timestep.md. The sink moves by
-1.0, 0.7 and 3.2 nA during communication against the plan's 25 nA. Over-trim recovery takes
+1.2, 0.7 and 3.3 nA during communication against the plan's 25 nA. Over-trim recovery takes
 9.27, 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
 decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error
 (doc/failures/comparator_core_samples.md). `make mc` and a whole `make crossed` have not been

@@ -41,19 +41,22 @@ Fix:
   the offset conversion, and each offset share copies it into a second latch.
 - The diffusion trims were reset for the new junctions and the bootstrap's charge.
 
-With the fix, the droop is at most 1.13 mV on the offset hold and 1.75 mV on the gain hold
-over the nine pairs at ff_hot (gain code 114 the worst), the step from 511 to 512 is 0.26, 1.18
-and 1.06 LSB on the offset hold and 0.24, 0.91 and 1.82 LSB on the gain hold at ss_cold, tt and
-ff_hot, and 0.40 to 1.61 LSB over the 30 samples at tt (schematic, signoff sim on the working
-tree before the commit that carries the fix).
+With the fix (schematic, clean-clone CI run of e16e987 in runs/test.txt), the droop is at most
+1.13 mV on the offset hold (code 666) and 1.75 mV on the gain hold (code 114) over the nine
+pairs at ff_hot, and 0.76 and 0.39 mV at 770 and 226. The step from 511 to 512 is 0.24 and
+1.82 LSB on the worse hold at ss_cold and ff_hot, and 0.55 to 1.70 LSB over the 30 samples at
+tt. Nominal steps from signoff sim on the same circuit are 0.27, 1.19 and 1.08 LSB on the offset
+hold and 0.24, 0.91 and 1.82 LSB on the gain hold at ss_cold, tt and ff_hot.
 
 Still open:
-- Offset codes from 1 to about 500 droop by 78.5 mV (code 1), 6.6 mV (code 300) and 2.1 mV
-  (code 500) at ff_hot. The hold is then below about 0.25 V while the middle sits at vrefo, so
-  the long nmos next to the hold has too little negative gate voltage. These codes set a sink of under
-  3.5 uA, and the frame bench's dark codes are 647 at ff_hot, 723 at tt and 809 at ss_cold.
+- Offset codes from 1 to about 500 droop by 78.6 mV (code 1), 6.6 mV (code 300) and 2.1 mV (code
+  500) at ff_hot (droop bench, schematic, circuit of e16e987). The hold is then below about 0.25
+  V while the middle sits at vrefo, so the long nmos next to the hold has too little negative
+  gate voltage. These codes set a sink of under 3.5 uA, and the frame bench's dark codes are 647
+  at ff_hot, 723 at tt and 809 at ss_cold.
 - During the first nanoseconds of a gain share the bootstrapped gate stands up to 1.89 V above
   the hold side of the pair at ff_hot, until cs and the hold meet. Between cs and the gate it
-  stays within 1.21 V.
+  stays within 1.21 V (dac bench at ff_hot, schematic, with the trims before their last change
+  of a few tenths of a micrometre).
 - The gain step spans 1.58 LSB over the corners, as it did before, which leaves 0.24 LSB at
   ss_cold and 0.18 LSB at ff_hot.

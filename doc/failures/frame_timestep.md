@@ -138,3 +138,10 @@ measured acquisition, and linearity has no figure at ff_hot; it is on the pendin
 power bench's pixel decks still ran without the frame solver, and its acquisition deck stopped
 at 2.16 us; they now use the frame solver and step guard, with which the bench gives 9.49 uW and
 96.9 fJ a count at tt.
+
+The stop at ff_hot moves with the circuit. With the present trim_dac, the clean-clone CI run of
+a4ea439 stopped the 1.00 uA frame after the offset refresh at 115.4 us, in its measured
+acquisition, while the dark frame after the gain refresh ran to its end; the run of e16e987,
+whose diffusion trims differ by a few tenths of a micrometre, stopped the confirming dark frame
+at 11.76 us with ngspice naming det. Neither stop was traced, and linearity still has no figure
+at ff_hot.
