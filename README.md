@@ -145,7 +145,7 @@ through 1 kOhm with 10 pF.
 | dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.70 LSB | - | - | met |
 | dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.24 LSB | 1.82 LSB | met |
 | droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.76, 0.39 mV | met |
-| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.13 mV (offset 666), 1.75 mV (gain 114) | met |
+| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 78.6 mV (offset 1), 1.75 mV (gain 114) | offset missed, gain met |
 | input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
 | bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
 | power | at most 10 uW | 9.49 uW | - | - | met |
@@ -153,8 +153,8 @@ through 1 kOhm with 10 pF.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-Offset codes from 1 to about 500 droop by more than 2 mV at ff_hot (78.6 mV at code 1, 6.6 mV at
-code 300 and 2.1 mV at code 500, droop bench on the circuit of e16e987). The frame bench's dark
+Offset codes 1 to 500 droop by more than 2 mV at ff_hot: 78.6 mV at code 1, 41.2 mV at 100,
+6.63 mV at 300, 3.36 mV at 400 and 2.11 mV at 500 (droop bench, schematic, circuit of e16e987). The frame bench's dark
 codes are 723, 809 and 647 at tt, ss_cold and ff_hot (doc/failures/droop_codes.md).
 
 The frames cost 415,000, 436,000 and 394,000 device evaluations a pulse at tt, ss_cold and
