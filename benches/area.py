@@ -1,7 +1,8 @@
 """Estimated area of each block from its devices, before layout.
 
 A transistor takes (W/ng + 0.7 um) by ng (L + 0.6 um) for its diffusion and contacts, times
-2 for wells, spacing and wiring. A cmim takes its plate plus 1.2 um each way, times 1.1. An
+2 for wells, spacing and wiring; a thick-oxide one takes 0.54 um more each way for the oxide
+layer's enclosure. A cmim takes its plate plus 1.2 um each way, times 1.1. An
 rppd takes its whole length at a 1 um pitch plus 4 um2 of heads, times 1.2. The logic takes
 its kit cells' area from synthesis, times 1.3 for routing."""
 
@@ -15,6 +16,8 @@ CORE_BUDGET = 7000.0
 PIXEL_BUDGET = 12100.0
 BLOCKS = ("ptat_bias", "input_rgc", "dark_sink", "trim_dac", "dac_caps", "ctia", "comparator", "reset_path")
 UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+TRANSISTORS = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0, "sg13_hv_nmos": 0.54, "sg13_hv_pmos": 0.54}
+NO_AREA = ("cparasitic",)
 
 
 def microns(text):
@@ -29,20 +32,22 @@ def parameters(words):
 
 
 def device_area(words):
-    """Footprint in um2 of one instance line, 0 for a subcircuit call or a wire load."""
-    model = next((word.lower() for word in words[1:] if "=" not in word and word.lower() in
-                  ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")), None)
-    if model is None:
+    """Footprint in um2 of one device line, 0 for a wire load; an unknown model fails."""
+    model = next((word.lower() for word in reversed(words[1:]) if "=" not in word), None)
+    if model in NO_AREA:
         return 0.0
     values = parameters(words)
     count = float(values.get("m", 1))
-    if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+    if model in TRANSISTORS:
         width, length, fingers = microns(values["w"]), microns(values["l"]), int(values.get("ng", 1))
-        return count * (width / fingers + 0.7) * fingers * (length + 0.6) * FACTORS["mos"]
+        margin = TRANSISTORS[model]
+        return count * (width / fingers + 0.7 + margin) * fingers * (length + 0.6 + margin) * FACTORS["mos"]
     if model == "cap_cmim":
         return count * (microns(values["w"]) + 1.2) * (microns(values["l"]) + 1.2) * FACTORS["cap_cmim"]
-    length = microns(values["l"]) * (int(values.get("b", 0)) + 1)
-    return count * (length * (microns(values["w"]) + 0.5) + 4.0) * FACTORS["rppd"]
+    if model == "rppd":
+        length = microns(values["l"]) * (int(values.get("b", 0)) + 1)
+        return count * (length * (microns(values["w"]) + 0.5) + 4.0) * FACTORS["rppd"]
+    raise ValueError(f"{words[0]}: no footprint for model {model!r}")
 
 
 def subcircuits(text):

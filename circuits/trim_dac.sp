@@ -43,41 +43,19 @@ xshare_gain_full share_gain_full share_gain_on vdd vss trim_dac_inv
 
 * gates that stay on over a hold swing to vrefh only, because an nmos channel under a gate at vdd
 * tunnels 1 to 5 pA into the hold at ff_hot
-xshare_ofs_off share_ofs_off share_ofs_on vrefh vss trim_dac_inv
 xshare_gain_off share_gain_off share_gain_on vrefh vss trim_dac_inv
 xiso_off iso_off count vrefh vss trim_dac_inv
 xiso_on iso_on iso_off vrefh vss trim_dac_inv
 
 * share switch to the offset hold
-* the long nmos pair has the lower threshold, so the share still ends near 0.5 V at ss_cold;
-* the pmos turns off to vdd, because cs reaches vrefh in gain conversions
-xso_n1 cs share_ofs_on ofs_mid vss sg13_lv_nmos w=0.9u l=0.25u
-xso_n2 ofs_mid share_ofs_on ofs_hold vss sg13_lv_nmos w=0.9u l=0.25u
-xso_p cs share_ofs_full ofs_hold vrefh sg13_lv_pmos w=0.6u l=0.13u
-xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.45u l=0.25u
-xso_dp ofs_hold share_ofs_on ofs_hold vrefh sg13_lv_pmos w=0.3u l=0.13u
-
-* middle of the offset pair held in acquisition: at vrefl after a conversion of code 0, so
-* that the hold at 0 V sees no drain voltage, and at vrefo after any other code
-xmid_low ofs_mid zero mid_low vss sg13_lv_nmos w=0.3u l=0.13u
-xmid_low_on mid_low count vrefl vss sg13_lv_nmos w=0.3u l=0.13u
-xmid_high ofs_mid zero mid_high vrefh sg13_lv_pmos w=0.3u l=0.13u
-xmid_high_on mid_high iso_off vrefo vrefh sg13_lv_pmos w=0.3u l=0.13u
-
-* zero-code memory
-* seen is set by a one in an offset conversion and cleared while edac is low; each offset
-* share copies it into zero. The keepers are long and narrow, so the set and load pairs win
-xseen_keep seen seen_n vdd vss trim_dac_keeper
-xseen_n_keep seen_n seen vdd vss trim_dac_keeper
-xseen_set seen_n one_on seen_set vss sg13_lv_nmos w=0.6u l=0.13u
-xseen_set_word seen_set cal_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xseen_clear seen_n edac vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xzero_keep zero zero_n vdd vss trim_dac_keeper
-xzero_n_keep zero_n zero vdd vss trim_dac_keeper
-xzero_clear zero share_ofs_on zero_clear vss sg13_lv_nmos w=0.6u l=0.13u
-xzero_clear_seen zero_clear seen vss vss sg13_lv_nmos w=0.6u l=0.13u
-xzero_set zero_n share_ofs_on zero_set vss sg13_lv_nmos w=0.6u l=0.13u
-xzero_set_seen zero_set seen_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+* one thick-oxide nmos. Offset levels lie within 0.5 V of vss, where a thin-oxide nmos under a
+* gate at 0 V leaks 0.5 to 5 nA per um (0.13 to 1 um long) at ff_hot; this one leaks about
+* 4 pA per um there. It needs more gate than vdd at ss_cold, so its capacitor stands on vdd
+* and lifts the gate to 2.0 V at ss_cold and 2.4 V at ff_hot, a level that draws no charge
+* from cs
+xso_boost share_ofs_gate vdd share_ofs_on share_ofs_full phi1 vdd vss trim_dac_boost
+xso_n cs share_ofs_gate ofs_hold vss sg13_hv_nmos w=0.6u l=0.45u
+xso_dn ofs_hold share_ofs_full ofs_hold vss sg13_hv_nmos w=0.3u l=0.45u $ thick oxide, so its gate at vdd tunnels nothing into the hold
 
 * share switch to the gain hold
 * two short nmos in series under a bootstrapped gate. A long nmos, which still passes
@@ -90,8 +68,10 @@ xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
 
 * diffusion trim
 * each fF of junction that a hold carries beyond cs lowers its step by 0.34 LSB, about 0.06 LSB
-* for each 0.1 um of width here; they balance the bootstrap's charge on the gain side
-xjs cs vss cs vss sg13_lv_nmos w=0.2u l=0.13u
+* for each 0.1 um of width here. They balance the sample switches' junctions on cs and the
+* charge of each share's gate drive, so that the step lies midway between ss_cold and ff_hot
+xjs cs vss cs vss sg13_lv_nmos w=0.6u l=0.13u
+xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=2.7u l=0.13u
 xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.2u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
@@ -112,7 +92,6 @@ xig_c gain_gate vss cap_cmim w=5.73u l=5.73u
 xw_cs cs vss cparasitic c=2f
 xw_ofs ofs_hold vss cparasitic c=2f
 xw_gain gain_hold vss cparasitic c=2f
-xw_ofs_mid ofs_mid vss cparasitic c=1f
 xw_ofs_gate ofs_gate vss cparasitic c=5f
 xw_gain_gate gain_gate vss cparasitic c=5f
 
@@ -138,9 +117,11 @@ xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends trim_dac_nor2
 
 .subckt trim_dac_boost gate in on off empty vdd vss
-* capacitor charged to vdd while off
+* capacitor charged to vdd while off. On cs (gain share) the gate follows the level at about
+* 1 V above it; on vdd (offset share) it stands near twice vdd. Either way thin oxide here sees
+* at most vdd but for moments at the edges, up to 1.45 V at ff_hot (dac bench)
 * the bottom plate is emptied on phi1, when the gate is surely low, so that xlift and xempty
-* are never on together between cs and vss
+* are never on together between in and vss
 xcap boost lift cap_cmim w=5u l=5u
 xcharge boost gate vdd boost sg13_lv_pmos w=0.3u l=0.13u
 xempty lift empty vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -160,8 +141,3 @@ xclear clear off vss vss sg13_lv_nmos w=0.3u l=0.13u
 xw_boost boost vss cparasitic c=1f
 xw_lift lift vss cparasitic c=1f
 .ends trim_dac_boost
-
-.subckt trim_dac_keeper out in vdd vss
-xn out in vss vss sg13_lv_nmos w=0.15u l=1u
-xp out in vdd vdd sg13_lv_pmos w=0.15u l=1u
-.ends trim_dac_keeper

@@ -404,6 +404,10 @@ Review of the repaired budgets
    * - W7
      - At offset code 0 and gain code 114 the holds drooped 53 and 11 mV at ff_hot.
      - serious
-     - cs held at vrefo, bootstrapped gain share, offset share's middle held by a zero-code
-       latch.
+     - cs held at vrefo and a bootstrapped gain share.
      - droop_offset_codes, droop_gain_codes rows
+   * - W8
+     - Offset codes 1 to 500 drooped up to 78.6 mV at ff_hot through thin-oxide share devices.
+     - serious
+     - One thick-oxide share nmos, its gate lifted to twice vdd, and junction trims.
+     - droop_offset_codes over eight offset codes

@@ -14,6 +14,14 @@ def test_transistor_footprint():
     assert area.device_area(fingers) == pytest.approx((5 + 0.7) * 8 * 1.6 * 2.0)
 
 
+def test_thick_oxide_footprint():
+    # 0.54 um more each way than the thin-oxide device of the same size
+    words = "xm1 d g s b sg13_hv_nmos w=0.6u l=0.45u".split()
+    assert area.device_area(words) == pytest.approx((0.6 + 0.7 + 0.54) * (0.45 + 0.6 + 0.54) * 2.0)
+    thin = area.device_area("xm1 d g s b sg13_lv_nmos w=0.6u l=0.45u".split())
+    assert area.device_area(words) > 1.5 * thin
+
+
 def test_capacitor_and_resistor_footprint():
     assert area.device_area("xc a b cap_cmim w=10u l=10u".split()) == pytest.approx(11.2 * 11.2 * 1.1)
     # b bends give b + 1 segments of length l
@@ -34,6 +42,12 @@ xw a b cparasitic c=2f
     library = area.subcircuits(text)
     leaf = area.device_area("xm1 a b b b sg13_lv_nmos w=1u l=1u".split())
     assert area.block_area("top", library) == pytest.approx(2 * leaf + 3.2 * 3.2 * 1.1)
+
+
+def test_wire_load_has_no_area_and_unknown_model_fails():
+    assert area.device_area("xw a b cparasitic c=2f".split()) == 0.0
+    with pytest.raises(ValueError):
+        area.device_area("xm1 d g s b nokit_nmos w=1u l=1u".split())
 
 
 def test_garbled_length_fails():

@@ -77,20 +77,21 @@ with 226 as the nominal word.
 | ptat_bias | circuits/ptat_bias.sp | PTAT self-bias with start-up, 100 nA units on vbp and vbn, a low-current line vbl of about 4 nA a device, and the cascode gate line vbpc about 0.19 V under vbp |
 | input_rgc | circuits/input_rgc.sp | regulated common gate that holds det, clamped gate, over-trim recovery and det keeper, 18 transistors |
 | dark_sink | circuits/dark_sink.sp | cascoded NMOS sink whose current is the offset level over an rppd, with about -31 mV built into its amplifier |
-| trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion, cs held at vrefo between conversions, a gain share switch under a bootstrapped gate, and an offset share switch whose middle node is held at vrefl after a conversion of code 0 |
+| trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion, cs held at vrefo between conversions, a gain share switch under a gate bootstrapped on cs, and a thick-oxide offset share switch whose gate a capacitor on vdd lifts to about twice vdd |
 | dac_caps | circuits/dac_caps.sp | Cs, Cofs and Cgain, 1.5 pF each |
 | ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int (its pmos half on s_intb), S_rst and S_az, a cascoded load of about 3 uA, about 218 fF of Cint and cadvance, and radvance of 130 um |
 | comparator | circuits/comparator.sp | comparator of vint against the gain level: seven-unit cascoded tail, 1:1 mirrors at L of 0.5 um that are cut off at rest, a tail boost limited on vbpc, 0.65 uA at rest at tt |
 | reset_path | circuits/reset_path.sp | pulse one-shot, blanking while count is low or full is high, switch drive ordered at both ends of a pulse (S_az, then S_int with S_rst, then S_in), count_late |
 | pixel_logic | rtl/pixel_logic.sv | ripple counter in acquisition, shift register in communication |
 
-The analog blocks hold 193 transistors (a device of several fingers counted once), and the
-whole-pixel decks add the four kit buffers on the logic's pins.
+The analog blocks hold 197 transistors (each device line once, dummies and junction trims
+included, a device of several fingers counted once), and the whole-pixel decks add the four
+kit buffers on the logic's pins.
 
 ## Area
 
 Estimated from the devices by `make area` (benches/area.py): MOS gate area times 2 for wells,
-spacing and wiring, cmim plates with 1.2 um each way times 1.1, rppd bodies times 1.2, and the
+spacing and wiring (0.54 um more each way for thick oxide), cmim plates with 1.2 um each way times 1.1, rppd bodies times 1.2, and the
 logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 
 | Block | Estimated area (um2) |
@@ -98,14 +99,14 @@ logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 | ptat_bias | 3,115 |
 | input_rgc | 2,202 |
 | dark_sink | 425 |
-| trim_dac | 336 |
+| trim_dac | 351 |
 | dac_caps | 3,550 |
 | ctia | 723 |
 | comparator | 173 |
 | reset_path | 126 |
 | pixel_logic | 1,097 |
 | core (ctia, comparator, reset_path, dac_caps) | 4,573 of 7,000 |
-| pixel | 11,748 of 12,100 |
+| pixel | 11,762 of 12,100 |
 
 The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
@@ -142,10 +143,10 @@ through 1 kOhm with 10 pF.
 | sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
 | sink_code1023 | 5.5 to 8 uA | 7.00 uA | 6.43 uA (least) | 7.65 uA | met |
 | sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | | | met |
-| dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.70 LSB | - | - | met |
-| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.24 LSB | 1.82 LSB | met |
-| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.76, 0.39 mV | met |
-| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 78.6 mV (offset 1), 1.75 mV (gain 114) | offset missed, gain met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.53 to 1.51 LSB | - | - | met |
+| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.20 LSB | 1.77 LSB | met |
+| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.05, 0.39 mV | met |
+| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.14 mV (offset 0), 1.75 mV (gain 114) | met |
 | input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
 | bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
 | power | at most 10 uW | 9.49 uW | - | - | met |
@@ -153,9 +154,10 @@ through 1 kOhm with 10 pF.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-Offset codes 1 to 500 droop by more than 2 mV at ff_hot: 78.6 mV at code 1, 41.2 mV at 100,
-6.63 mV at 300, 3.36 mV at 400 and 2.11 mV at 500 (droop bench, schematic, circuit of e16e987). The frame bench's dark
-codes are 723, 809 and 647 at tt, ss_cold and ff_hot (doc/failures/droop_codes.md).
+The dac_step and droop rows above are from `signoff sim` of the dac and droop benches on this
+commit's trim_dac (schematic), not from the CI run: the offset hold droops by 1.14 mV at code 0,
+1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300, 0.26 mV at 400, 0.17 mV at 500, 0.03 mV at 666
+and 0.31 mV at 1023 at ff_hot (doc/failures/droop_codes.md).
 
 The frames cost 415,000, 436,000 and 394,000 device evaluations a pulse at tt, ss_cold and
 ff_hot (1,424, 1,297 and 1,573 CPU s for the frame), against the plan's 170,000; the step guard
