@@ -53,7 +53,7 @@ xiso_on iso_on iso_off vrefh vss trim_dac_inv
 * 4 pA per um there. It needs more gate than vdd at ss_cold, so its capacitor stands on vdd
 * and lifts the gate to 2.0 V at ss_cold and 2.4 V at ff_hot, a level that draws no charge
 * from cs
-xso_boost share_ofs_gate vdd share_ofs_on share_ofs_full phi1 vdd vss trim_dac_boost
+xso_boost share_ofs_gate vdd share_ofs_on share_ofs_full phi1 count vdd vss trim_dac_boost
 xso_n cs share_ofs_gate ofs_hold vss sg13_hv_nmos w=0.6u l=0.45u
 xso_dn ofs_hold share_ofs_full ofs_hold vss sg13_hv_nmos w=0.3u l=0.45u $ thick oxide, so its gate at vdd tunnels nothing into the hold
 
@@ -61,7 +61,7 @@ xso_dn ofs_hold share_ofs_full ofs_hold vss sg13_hv_nmos w=0.3u l=0.45u $ thick 
 * two short nmos in series under a bootstrapped gate. A long nmos, which still passes
 * 0.45 V at ss_cold from a gate at vdd, leaks 50 pA into a hold at 0.1 V at ff_hot; the
 * short pair under cs plus about 1 V leaks 7 pA there and passes every level at ss_cold
-xsg_boost share_gain_gate cs share_gain_on share_gain_full phi1 vdd vss trim_dac_boost
+xsg_boost share_gain_gate cs share_gain_on share_gain_full phi1 count vdd vss trim_dac_boost
 xsg_n1 cs share_gain_gate gain_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xsg_n2 gain_mid share_gain_gate gain_hold vss sg13_lv_nmos w=0.6u l=0.13u
 xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
@@ -72,7 +72,7 @@ xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
 * charge of each share's gate drive, so that the step lies midway between ss_cold and ff_hot
 xjs cs vss cs vss sg13_lv_nmos w=0.6u l=0.13u
 xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=2.7u l=0.13u
-xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.2u l=0.13u
+xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.3u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
 xio_n ofs_hold iso_on ofs_gate vss sg13_lv_nmos w=0.3u l=0.13u
@@ -116,15 +116,17 @@ xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends trim_dac_nor2
 
-.subckt trim_dac_boost gate in on off empty vdd vss
+.subckt trim_dac_boost gate in on off empty hold vdd vss
 * capacitor charged to vdd while off. On cs (gain share) the gate follows the level at about
 * 1 V above it; on vdd (offset share) it stands near twice vdd. Either way thin oxide here sees
 * at most vdd but for moments at the edges, up to 1.45 V at ff_hot (dac bench)
-* the bottom plate is emptied on phi1, when the gate is surely low, so that xlift and xempty
-* are never on together between in and vss
+* the bottom plate is emptied on phi1 and while count holds the levels, when the gate is surely
+* low, so that xlift and xempty are never on together between in and vss, and the plate does
+* not float through acquisition
 xcap boost lift cap_cmim w=5u l=5u
 xcharge boost gate vdd boost sg13_lv_pmos w=0.3u l=0.13u
 xempty lift empty vss vss sg13_lv_nmos w=0.3u l=0.13u
+xempty_hold lift hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * on: the capacitor stands on in and drives the gate
 xdrive gate lower boost boost sg13_lv_pmos w=0.3u l=0.13u

@@ -84,7 +84,7 @@ with 226 as the nominal word.
 | reset_path | circuits/reset_path.sp | pulse one-shot, blanking while count is low or full is high, switch drive ordered at both ends of a pulse (S_az, then S_int with S_rst, then S_in), count_late |
 | pixel_logic | rtl/pixel_logic.sv | ripple counter in acquisition, shift register in communication |
 
-The analog blocks hold 197 transistors (each device line once, dummies and junction trims
+The analog blocks hold 199 transistors (each device line once, dummies and junction trims
 included, a device of several fingers counted once), and the whole-pixel decks add the four
 kit buffers on the logic's pins.
 
@@ -99,14 +99,14 @@ logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 | ptat_bias | 3,115 |
 | input_rgc | 2,202 |
 | dark_sink | 425 |
-| trim_dac | 351 |
+| trim_dac | 354 |
 | dac_caps | 3,550 |
 | ctia | 723 |
 | comparator | 173 |
 | reset_path | 126 |
 | pixel_logic | 1,097 |
 | core (ctia, comparator, reset_path, dac_caps) | 4,573 of 7,000 |
-| pixel | 11,762 of 12,100 |
+| pixel | 11,765 of 12,100 |
 
 The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 

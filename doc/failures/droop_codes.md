@@ -85,7 +85,9 @@ Fix, as the circuit stands:
 - The offset share is one thick-oxide nmos of 0.6u/0.45u with a thick-oxide dummy of 0.3u. The
   same bootstrap circuit, standing on vdd, lifts its gate to 2.0 V at ss_cold and 2.4 V at
   ff_hot. The middle node and its zero-code latches are gone.
-- Junction trims of 0.6u on cs, 2.7u on the offset hold and 5.2u on the gain hold centre both
+- Both bootstrap capacitors' bottom plates are emptied on phi1 and held at vss while count is
+  high, so that they do not float through acquisition.
+- Junction trims of 0.6u on cs, 2.7u on the offset hold and 5.3u on the gain hold centre both
   steps between ss_cold and ff_hot.
 
 With the fix (schematic, signoff sim on the circuit of this note), the offset hold droops by
@@ -94,17 +96,16 @@ gain codes 114, 226 and 511 at ff_hot: 1.14 mV at code 0, 1.13 at 1, 0.69 at 100
 0.26 at 400, 0.17 at 500, 0.03 at 666 and 0.31 at 1023, below the first cut at every code run.
 At code 0 the thin-oxide isolation nmos, whose gate is at vrefh, tunnels about 4 pA of the 8 pA
 into the hold, and the thick-oxide share nmos leaks 2.2 pA. The gain hold droops by at most
-1.75 mV (code 114), as before. Nominal steps are 0.22 / 1.03 / 1.76 LSB on the offset hold and
-0.20 / 0.86 / 1.77 LSB on the gain hold at ss_cold, tt and ff_hot, and the worse hold spans
-0.53 to 1.51 LSB over 30 samples at tt.
+1.75 mV (code 114), as before. Nominal steps are 0.22 / 1.04 / 1.76 LSB on the offset hold and
+0.22 / 0.90 / 1.81 LSB on the gain hold at ss_cold, tt and ff_hot.
 
 Still open:
 - During the first nanoseconds of a gain share the bootstrapped gate stands up to 1.89 V above
   the hold side of the thin-oxide pair at ff_hot, until cs and the hold meet. Inside both
   bootstrap circuits thin oxide sees up to 1.45 V for moments at the edges (dac bench at
   ff_hot).
-- The steps leave 0.20 LSB of margin at ss_cold on the gain hold and 0.22 LSB on the offset
-  hold.
+- The steps leave 0.22 LSB of margin at ss_cold on both holds and 0.19 LSB at ff_hot on the
+  gain hold.
 - The offset hold side carries 0.43 um2 of thin-oxide gate, the junction trim's 0.35 um2 (gate
   at vss) and the isolation pair's, against the plan's 0.1 um2. At code 1023 the trim tunnels
   about 1.9 pA out of the hold.

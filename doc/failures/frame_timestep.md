@@ -145,3 +145,11 @@ acquisition, while the dark frame after the gain refresh ran to its end; the run
 whose diffusion trims differ by a few tenths of a micrometre, stopped the confirming dark frame
 at 11.76 us with ngspice naming det. Neither stop was traced, and linearity still has no figure
 at ff_hot.
+
+With the thick-oxide offset share of commit 26c1826, the frame bench at ff_hot stopped at
+76.80 us, 110 ns after a pulse ended and before the next decision (signoff sim of the frame
+bench outside CI, ngspice naming no node), while the frames at tt and ss_cold read 700 and 603
+counts with no read-out error. Both bootstrap capacitors' bottom plates floated through
+acquisition at about 0.37 V, held by nothing but junctions and off devices; the next commit
+holds them at vss while count is high. That this moved the stop is not shown by anything but
+the CI run that follows.
