@@ -118,8 +118,10 @@ layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit e1
 empty HOME (exit 0 after 84 minutes on 8 cores, pixel SIGNOFF OPEN with every miss on the
 pending list). `runs/test.txt` holds its output verbatim with the values tables, and the
 figures that the tables leave out (readings, linearity at tt and ss_cold, costs a pulse) are
-from its bench logs. This commit differs from e16e987 only in records, documents and pending
-reasons.
+from its bench logs. Since then trim_dac has changed (commits 26c1826 and d34edc3), and the
+rows that it touches are from other runs, named below the table. A clean-clone run of
+`bash .ci/run` on d34edc3 had finished its frame bench but not the rest of its benches when
+this was written, so the rows not named below are still those of e16e987.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The sink, DAC and droop benches drive them
@@ -127,8 +129,8 @@ through 1 kOhm with 10 pF.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, reading at 1.00 uA | 675 to 825 counts | 699 | - | - | met |
-| function, read-out errors | 0 | 0 | 0 (602 counts) | 0 (802 counts) | met |
+| function_typical, reading at 1.00 uA | 675 to 825 counts | 700 | - | - | met |
+| function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (808 counts) | met |
 | linearity, worse refresh phase | at most 3% | 0.91% | 0.89% | no figure: a frame stopped | open at ff_hot |
 | input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (371 counts) | 0% (319) | 0% (432) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
@@ -143,8 +145,8 @@ through 1 kOhm with 10 pF.
 | sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
 | sink_code1023 | 5.5 to 8 uA | 7.00 uA | 6.43 uA (least) | 7.65 uA | met |
 | sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | | | met |
-| dac_step, 30 samples at tt | 0 to 2 LSB | 0.53 to 1.51 LSB | - | - | met |
-| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.20 LSB | 1.77 LSB | met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.69 LSB | - | - | met |
+| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.22 LSB | 1.81 LSB | met |
 | droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.05, 0.39 mV | met |
 | droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.14 mV (offset 0), 1.75 mV (gain 114) | met |
 | input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
@@ -154,15 +156,20 @@ through 1 kOhm with 10 pF.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-The dac_step and droop rows above are from `signoff sim` of the dac and droop benches on this
-commit's trim_dac (schematic), not from the CI run: the offset hold droops by 1.14 mV at code 0,
-1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300, 0.26 mV at 400, 0.17 mV at 500, 0.03 mV at 666
-and 0.31 mV at 1023 at ff_hot (doc/failures/droop_codes.md).
+The function rows are from the frame bench of the unfinished CI run of d34edc3. The dac_step
+and droop rows are from `signoff sim` of the dac and droop benches on d34edc3 (schematic): the
+offset hold droops by 1.14 mV at code 0, 1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300, 0.26 mV
+at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot
+(doc/failures/droop_codes.md). The sink rows, nominal and over their 60 samples (6.22 to 7.24
+uA at code 1023), were run by `signoff sim` on 26c1826, whose sink path d34edc3 does not
+change; they read as in the table. In the CI run of d34edc3 the linearity bench's confirming
+dark frame at ff_hot stopped at 43.25 us, as listed.
 
-The frames cost 415,000, 436,000 and 394,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (1,424, 1,297 and 1,573 CPU s for the frame), against the plan's 170,000; the step guard
+The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
+ff_hot in the CI run of d34edc3 (3,080, 2,747 and 3,250 CPU s for the frame, against 1,424, 1,297
+and 1,573 s for the frames of e16e987 in its run the day before), against the plan's 170,000; the step guard
 on the pulse latch and the frame solver are in doc/failures/frame_timestep.md. The sink moves by
-1.2, 0.7 and 3.3 nA during communication against the plan's 25 nA. Over-trim recovery takes
+1.1, 0.7 and 3.2 nA during communication (CI run of d34edc3) against the plan's 25 nA. Over-trim recovery takes
 9.27, 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
 decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error
 (doc/failures/comparator_core_samples.md). `make mc` and a whole `make crossed` have not been

@@ -90,11 +90,11 @@ Fix, as the circuit stands:
 - Junction trims of 0.6u on cs, 2.7u on the offset hold and 5.3u on the gain hold centre both
   steps between ss_cold and ff_hot.
 
-With the fix (schematic, signoff sim on the circuit of this note), the offset hold droops by
-at most 1.14 mV over all 24 pairs of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with
+With the fix (schematic, signoff sim of the droop and dac benches on d34edc3), the offset hold
+droops by at most 1.14 mV over all 24 pairs of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with
 gain codes 114, 226 and 511 at ff_hot: 1.14 mV at code 0, 1.13 at 1, 0.69 at 100, 0.36 at 300,
 0.26 at 400, 0.17 at 500, 0.03 at 666 and 0.31 at 1023, below the first cut at every code run.
-At code 0 the thin-oxide isolation nmos, whose gate is at vrefh, tunnels about 4 pA of the 8 pA
+At code 0 (ammeters on 26c1826) the thin-oxide isolation nmos, gate at vrefh, tunnels 4 of the 8 pA
 into the hold, and the thick-oxide share nmos leaks 2.2 pA. The gain hold droops by at most
 1.75 mV (code 114), as before. Nominal steps are 0.22 / 1.04 / 1.76 LSB on the offset hold and
 0.22 / 0.90 / 1.81 LSB on the gain hold at ss_cold, tt and ff_hot.

@@ -151,5 +151,8 @@ With the thick-oxide offset share of commit 26c1826, the frame bench at ff_hot s
 bench outside CI, ngspice naming no node), while the frames at tt and ss_cold read 700 and 603
 counts with no read-out error. Both bootstrap capacitors' bottom plates floated through
 acquisition at about 0.37 V, held by nothing but junctions and off devices; the next commit
-holds them at vss while count is high. That this moved the stop is not shown by anything but
-the CI run that follows.
+holds them at vss while count is high. In the clean-clone CI run of that commit, d34edc3, the
+frame bench at ff_hot ran to its read-out (808 counts, no read-out error), and the linearity
+bench's confirming dark frame at ff_hot stopped at 43.25 us instead; the other linearity and
+input_cap frames had run without a stop when this was written, with the run not yet finished.
+Neither change of stop was traced.
