@@ -163,7 +163,9 @@ at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot
 (doc/failures/droop_codes.md). The sink rows, nominal and over their 60 samples (6.22 to 7.24
 uA at code 1023), were run by `signoff sim` on 26c1826, whose sink path d34edc3 does not
 change; they read as in the table. In the CI run of d34edc3 the linearity bench's confirming
-dark frame at ff_hot stopped at 43.25 us, as listed.
+dark frame at ff_hot stopped at 43.25 us, as listed; by then that run had given linearity 0.89%
+at ss_cold (gain refresh phase; 0.71% after the offset refresh) and input_capacitance 0.27% at
+tt (372 counts with 15 pF, 371 with 1 pF).
 
 The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
 ff_hot in the CI run of d34edc3 (3,080, 2,747 and 3,250 CPU s for the frame, against 1,424, 1,297
