@@ -31,9 +31,14 @@ def parameters(words):
     return {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
 
 
+def callee(words):
+    """The model or subcircuit that an instance line calls: its last word without '='."""
+    return next((word for word in reversed(words[1:]) if "=" not in word), None)
+
+
 def device_area(words):
     """Footprint in um2 of one device line, 0 for a wire load; an unknown model fails."""
-    model = next((word.lower() for word in reversed(words[1:]) if "=" not in word), None)
+    model = (callee(words) or "").lower()
     if model in NO_AREA:
         return 0.0
     values = parameters(words)
@@ -72,8 +77,8 @@ def block_area(name, library):
     """Device area of a subcircuit, through the subcircuits it calls."""
     total = 0.0
     for words in library[name]:
-        callee = next((word for word in reversed(words) if "=" not in word), None)
-        total += block_area(callee, library) if callee in library and callee != name else device_area(words)
+        called = callee(words)
+        total += block_area(called, library) if called in library and called != name else device_area(words)
     return total
 
 
