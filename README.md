@@ -114,14 +114,13 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit e16e987 with an
-empty HOME (exit 0 after 84 minutes on 8 cores, pixel SIGNOFF OPEN with every miss on the
-pending list). `runs/test.txt` holds its output verbatim with the values tables, and the
-figures that the tables leave out (readings, linearity at tt and ss_cold, costs a pulse) are
-from its bench logs. Since then trim_dac has changed (commits 26c1826 and d34edc3), and the
-rows that it touches are from other runs, named below the table. A clean-clone run of
-`bash .ci/run` on d34edc3 had finished its frame bench but not the rest of its benches when
-this was written, so the rows not named below are still those of e16e987.
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit d34edc3 with an
+empty HOME, which ended with exit 2 after 145 minutes on 8 cores: the pixel configuration failed
+on slice_period_error, whose slice at tt stopped with timestep too small and which is now on the
+pending list. `runs/test.txt` holds its output verbatim with the values tables, and the figures
+that the tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench
+logs. The commits after d34edc3 change only documents, records, pending reasons and a helper
+of benches/area.py.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The sink, DAC and droop benches drive them
@@ -131,8 +130,8 @@ through 1 kOhm with 10 pF.
 |---|---|---|---|---|---|
 | function_typical, reading at 1.00 uA | 675 to 825 counts | 700 | - | - | met |
 | function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (808 counts) | met |
-| linearity, worse refresh phase | at most 3% | 0.91% | 0.89% | no figure: a frame stopped | open at ff_hot |
-| input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (371 counts) | 0% (319) | 0% (432) | met |
+| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.89% | no figure: a frame stopped | open at tt and ff_hot |
+| input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0.27% (372 against 371 counts) | 0% (320) | 0% (438) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
 | core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
 | core_delay (own row) | at most 3 ns | 3.07 ns | 5.57 ns | 1.14 ns | open at tt and ss_cold |
@@ -141,10 +140,10 @@ through 1 kOhm with 10 pF.
 | timing rows: six switch gaps (own rows) | at least 0.1 ns | | | 0.13 ns (least, end of pulse) | met |
 | count_late delay (own rows) | 15 to 60 ns | | | 26.4 to 39.7 ns over the corners | met |
 | switch states with full high and count low, extra pulses (own rows) | 0 | 0 | 0 | 0 | met |
-| slice_period_error (own row) | at most 0.2% | | | 0.089% (worst) | met (least 0.033%) |
+| slice_period_error (own row) | at most 0.2% | no figure: the slice stopped | 0.033% | 0.119% | open at tt |
 | sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
 | sink_code1023 | 5.5 to 8 uA | 7.00 uA | 6.43 uA (least) | 7.65 uA | met |
-| sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | | | met |
+| sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | 6.15 to 7.30 uA at code 1023 over both corners | | met |
 | dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.69 LSB | - | - | met |
 | dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.22 LSB | 1.81 LSB | met |
 | droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.05, 0.39 mV | met |
@@ -156,16 +155,13 @@ through 1 kOhm with 10 pF.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-The function rows are from the frame bench of the unfinished CI run of d34edc3. The dac_step
-and droop rows are from `signoff sim` of the dac and droop benches on d34edc3 (schematic): the
-offset hold droops by 1.14 mV at code 0, 1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300, 0.26 mV
-at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot
-(doc/failures/droop_codes.md). The sink rows, nominal and over their 60 samples (6.22 to 7.24
-uA at code 1023), were run by `signoff sim` on 26c1826, whose sink path d34edc3 does not
-change; they read as in the table. In the CI run of d34edc3 the linearity bench's confirming
-dark frame at ff_hot stopped at 43.25 us, as listed; by then that run had given linearity 0.89%
-at ss_cold (gain refresh phase; 0.71% after the offset refresh) and input_capacitance 0.27% at
-tt (372 counts with 15 pF, 371 with 1 pF).
+The offset hold droops by 1.14 mV at code 0, 1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300,
+0.26 mV at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot, worst over the
+gain codes (droop bench of the same run; doc/failures/droop_codes.md). In that run the 100 nA
+frame after the offset refresh at tt stopped at 80.24 us, the confirming dark frame at ff_hot
+at 43.25 us and the 100 nA slice at tt at 4.29 us; the run of e16e987 had 0.91% linearity at tt
+and a slice error of at most 0.089%. At ss_cold the linearity is 0.89% after the gain refresh and
+0.71% after the offset refresh (doc/failures/frame_timestep.md).
 
 The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
 ff_hot in the CI run of d34edc3 (3,080, 2,747 and 3,250 CPU s for the frame, against 1,424, 1,297

@@ -153,6 +153,24 @@ counts with no read-out error. Both bootstrap capacitors' bottom plates floated 
 acquisition at about 0.37 V, held by nothing but junctions and off devices; the next commit
 holds them at vss while count is high. In the clean-clone CI run of that commit, d34edc3, the
 frame bench at ff_hot ran to its read-out (808 counts, no read-out error), and the linearity
-bench's confirming dark frame at ff_hot stopped at 43.25 us instead; the other linearity and
-input_cap frames had run without a stop when this was written, with the run not yet finished.
-Neither change of stop was traced.
+bench's confirming dark frame at ff_hot stopped at 43.25 us instead. That run ended with exit 2
+after 145 minutes (runs/test.txt). Besides the confirming dark frame at ff_hot, the 100 nA frame after the offset refresh at tt stopped at 80.24 us (ngspice naming
+det) and the acquisition slice at 100 nA at tt, with the frame solver, at 4.29 us with pulse
+low; the other frames and slices ran through. A copy of that slice's deck, run alone in 33
+s, stops at the same 4.29424 us, and the last time point takes 1,414 Newton iterations while the
+step is cut to 1.25e-21 s:
+
+| Change to the copy | Stop |
+|---|---|
+| none, or 1.01 fF in place of 1 fF on a bootstrap capacitor's bottom plate (held at vss there) | 4.29424 us |
+| offset hold junction trim 2.71u in place of 2.7u | 4.29424 us |
+| thin-oxide in place of thick-oxide offset share nmos | 4.29424 us |
+| itl4 of 40 or 100 in the option line | 4.29424 us, same iteration count |
+| gain hold junction trim 5.31u in place of 5.3u | runs through |
+| offset dummy 0.301u in place of 0.3u | runs through |
+| offset dummy thin-oxide, or no dummy | runs through |
+| no emptying device on count | runs through |
+
+A change of 0.01 um in one junction trim decides between a stop and none, with no device that
+the stop follows, so no change to the circuit was made for it; the rows that lost a figure are
+on the pending list.
