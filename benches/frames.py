@@ -291,6 +291,8 @@ RUNNING_LOCK = threading.Lock()
 STOPPING = threading.Event()
 OWN_CORE = threading.Lock()
 SPARE_WAIT = 2.0
+RANK = threading.local()
+WAITING = []
 
 
 def spare_cores():
@@ -306,20 +308,39 @@ def spare_cores():
 
 def take_core():
     """Wait for the bench's own core or a spare one. A spare core is held by an exclusive
-    lock on its file, which the system drops if the bench dies."""
-    while True:
-        if OWN_CORE.acquire(blocking=False):
-            return None
-        for path in spare_cores():
-            stream = open(path, "a")
-            try:
-                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return stream
-            except BlockingIOError:
-                stream.close()
-        if STOPPING.is_set():
-            raise RuntimeError("no run started, another run of the bench has failed")
-        time.sleep(SPARE_WAIT)
+    lock on its file, which the system drops if the bench dies. Of the runs waiting, the one
+    whose task run_all listed first takes the next free core."""
+    rank = getattr(RANK, "value", 0)
+    with RUNNING_LOCK:
+        WAITING.append(rank)
+    try:
+        while True:
+            with RUNNING_LOCK:
+                first = rank == min(WAITING)
+            if first:
+                core = free_core()
+                if core is not False:
+                    return core
+            if STOPPING.is_set():
+                raise RuntimeError("no run started, another run of the bench has failed")
+            time.sleep(SPARE_WAIT if first else SPARE_WAIT / 4)
+    finally:
+        with RUNNING_LOCK:
+            WAITING.remove(rank)
+
+
+def free_core():
+    """The own core (None) or the stream of a spare one, or False when all are busy."""
+    if OWN_CORE.acquire(blocking=False):
+        return None
+    for path in spare_cores():
+        stream = open(path, "a")
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return stream
+        except BlockingIOError:
+            stream.close()
+    return False
 
 
 def give_core(core):
@@ -361,11 +382,16 @@ def simulate(folder, text):
 def run_all(tasks):
     """Call every task, each of which runs ngspice one run at a time, and return their results
     by name. A run waits for the bench's own core or a spare one, so the bench keeps one
-    ngspice run busy, and more while spare cores are free. The first failure stops the runs
-    still going and is raised."""
+    ngspice run busy, and more while spare cores are free. Tasks take cores in the order
+    given. The first failure stops the runs still going and is raised."""
     STOPPING.clear()
+
+    def ranked(rank, task):
+        RANK.value = rank
+        return task()
+
     with concurrent.futures.ThreadPoolExecutor(max(1, len(tasks))) as pool:
-        futures = {pool.submit(task): name for name, task in tasks.items()}
+        futures = {pool.submit(ranked, rank, task): name for rank, (name, task) in enumerate(tasks.items())}
         done, waiting = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
         failed = [future for future in done if future.exception()]
         if failed:
@@ -379,23 +405,34 @@ def run_all(tasks):
     return {name: future.result() for future, name in futures.items()}
 
 
-def frame_task(name, schedule, signal, cdet, threshold, signal_start=0.0):
-    """One frame from its own reset state to its read-out figures, counts and notices."""
+def frame_task(name, schedule, signal, cdet, threshold, signal_start=0.0, labels=("",)):
+    """One frame from its own reset state to its read-out figures, by label, one label for
+    each measured acquisition of the schedule. The first label also carries the run's solver
+    counts and notices, with the cost a pulse taken over the pulses of every measured
+    acquisition."""
+    if len(labels) != len(schedule.windows):
+        raise ValueError(f"{len(labels)} labels for {len(schedule.windows)} measured acquisitions")
+
     def task():
         folder = run_folder(name)
         simulate(folder, deck(folder, schedule, signal, cdet, threshold, signal_start))
         time, (qout, pulse, source) = frame_post.read_columns(os.path.join(folder, "frame.txt"), 3)
-        found = frame_post.figures(schedule, time, qout, pulse, source, float(os.environ["SIGNOFF_VDD"]))
+        supply = float(os.environ["SIGNOFF_VDD"])
+        found = [frame_post.figures(window, time, qout, pulse, source, supply) for window in schedule.windows]
         log = open(os.path.join(folder, "run.log"), errors="replace").read()
-        return {**found, **frame_post.cost(log, max(found["pulses"], 1)), "time_reversals": frame_post.time_reversals(log)}
+        spent = {**frame_post.cost(log, max(sum(each["pulses"] for each in found), 1)),
+                 "time_reversals": frame_post.time_reversals(log)}
+        return {label: {**each, **(spent if k == 0 else {})} for k, (label, each) in enumerate(zip(labels, found))}
     return task
 
 
-def readings(runs, threshold):
+def readings(runs, threshold, labels=("",)):
     """Figures of each frame by name; runs maps a name to (schedule, signal, cdet,
-    signal_start)."""
-    return run_all({name: frame_task(name, schedule, signal, cdet, threshold, signal_start)
-                    for name, (schedule, signal, cdet, signal_start) in runs.items()})
+    signal_start). A run with several measured acquisitions gives one reading for each
+    label, named label_name."""
+    found = run_all({name: frame_task(name, schedule, signal, cdet, threshold, signal_start, labels)
+                     for name, (schedule, signal, cdet, signal_start) in runs.items()})
+    return {"_".join(filter(None, (label, name))): each for name, by_label in found.items() for label, each in by_label.items()}
 
 
 def checked(found):
@@ -489,12 +526,13 @@ def input_capacitance(offset_word):
 
 
 def costs(found):
-    """Cost of each frame, and the notices of all of them."""
-    figures = {}
+    """Pulses of each reading, the cost of each run, and the notices of all of them."""
+    figures = {f"{name}_pulses": each["pulses"] for name, each in found.items()}
     for name, each in found.items():
-        for figure in ("pulses", "iterations", "evaluations_per_pulse", "cpu_s"):
-            figures[f"{name}_{figure}"] = each[figure]
-    figures["time_reversals"] = sum(each["time_reversals"] for each in found.values())
+        if "iterations" in each:
+            for figure in ("iterations", "evaluations_per_pulse", "cpu_s"):
+                figures[f"{name}_{figure}"] = each[figure]
+    figures["time_reversals"] = sum(each.get("time_reversals", 0) for each in found.values())
     return figures
 
 
@@ -533,31 +571,28 @@ def corrected_code(code, reading, acquisition=FRAME):
 
 PHASES = ("offset", "gain")
 # The signal flows from power-up, because the input block takes some 50 us to settle after a
-# step of the signal. Communication A refreshes the offset hold in both phases, so that its
-# step from the level that the power-up clamps to the converted one settles within the first
-# acquisition: 40 us in the offset phase, whose communication B converts the same word again,
-# and a whole acquisition in the gain phase, whose offset hold then droops for a frame.
-FIRST_ACQUISITIONS = {"offset": 40e-6, "gain": FRAME}
+# step of the signal. Communications A and B both refresh the offset hold, so that its step
+# from the level that the power-up clamps to the converted one settles within the 40 us
+# first acquisition. C refreshes the gain hold, and in the acquisition after it the offset
+# hold has drooped for a whole frame.
+LINEARITY_FIRST_ACQUISITION = 40e-6
 
 
 def linearity(offset_word=None, acquisition=FRAME):
     """Dark, 100 nA and 1.00 uA readings in each refresh phase, with the offset code from the
-    sweep corrected by one confirming dark frame."""
+    sweep corrected by one confirming dark frame. Each run reads the frame after an offset
+    refresh and then the frame after a gain refresh."""
     threshold = clear_threshold()
     sweep_code = offset_word if offset_word is not None else dark_code()
     confirm = Schedule(sweep_code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITION)
     found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
     code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition)
 
-    # longest frames first, so that the bench ends sooner when it has spare cores
-    schedules = {phase: Schedule(code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITIONS[phase],
-                                 last_refresh=phase, first_refresh="offset")
-                 for phase in ("gain", "offset")}
-    runs = {}
-    for name, signal in (("signal_1u", 1e-6), ("signal_100n", 100e-9), ("dark", 0.0)):
-        for phase, schedule in schedules.items():
-            runs[f"{phase}_{name}"] = (schedule, signal, 15e-12, 0.0)
-    found.update(checked(readings(runs, threshold)))
+    # longest runs first, so that the bench ends sooner when it has spare cores
+    schedule = Schedule(code, GAIN_WORD, acquisition, first_acquisition=LINEARITY_FIRST_ACQUISITION,
+                        first_refresh="offset", last_refresh="offset", then_refresh="gain")
+    runs = {name: (schedule, signal, 15e-12, 0.0) for name, signal in (("signal_1u", 1e-6), ("signal_100n", 100e-9), ("dark", 0.0))}
+    found.update(checked(readings(runs, threshold, labels=PHASES)))
     return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
             "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}
 

@@ -33,10 +33,26 @@ class Phase:
 
 
 @dataclasses.dataclass
+class Window:
+    """One measured acquisition: the communication before it, its count window and the
+    communication that shifts its count out."""
+
+    second: Phase
+    count: tuple
+    reader: Phase
+
+    @property
+    def read_times(self):
+        """Times at which qout holds bit k, just before the k-th shift edge."""
+        return [edge - 10e-9 for edge in self.reader.shift_edges]
+
+
+@dataclasses.dataclass
 class Schedule:
     """Communication A, a first acquisition, communication B, the measured acquisition, and
     communication C, which reads the count out. B refreshes the hold named by last_refresh and A
-    the one named by first_refresh, by default the other one."""
+    the one named by first_refresh, by default the other one. With then_refresh, C also
+    refreshes that hold and a second measured acquisition follows, read out by communication D."""
 
     offset_word: int
     gain_word: int
@@ -45,6 +61,7 @@ class Schedule:
     first_acquisition: float = 1e-6
     last_refresh: str = "gain"
     first_refresh: str = ""
+    then_refresh: str = ""
 
     def __post_init__(self):
         for word in (self.offset_word, self.gain_word):
@@ -52,20 +69,28 @@ class Schedule:
                 raise ValueError(f"word {word} is not a {BITS}-bit code")
         holds = {"offset": (self.offset_word, 0), "gain": (self.gain_word, 1)}
         first_refresh = self.first_refresh or ("gain" if self.last_refresh == "offset" else "offset")
-        for name in (self.last_refresh, first_refresh):
+        refreshes = [first_refresh, self.last_refresh, *([self.then_refresh] if self.then_refresh else [])]
+        for name in refreshes:
             if name not in holds:
                 raise ValueError(f"a refresh of {name!r}, not offset or gain")
-        self.first = Phase(self.warm_up, *holds[first_refresh])
-        self.first_count = (self.first.end + 20e-9, self.first.end + 20e-9 + self.first_acquisition)
-        self.second = Phase(self.first_count[1], *holds[self.last_refresh])
-        self.count = (self.second.end + 20e-9, self.second.end + 20e-9 + self.acquisition)
-        self.readout = Phase(self.count[1], 0, 0)
+        self.phases, self.counts = [], []
+        start = self.warm_up
+        for k, name in enumerate(refreshes):
+            self.phases.append(Phase(start, *holds[name]))
+            begin = self.phases[-1].end + 20e-9
+            self.counts.append((begin, begin + (self.acquisition if k else self.first_acquisition)))
+            start = self.counts[-1][1]
+        self.readout = Phase(start, 0, 0)
+        self.first, self.second = self.phases[:2]
+        self.first_count, self.count = self.counts[:2]
+        readers = [*self.phases[2:], self.readout]
+        self.windows = [Window(self.phases[k], self.counts[k], readers[k - 1]) for k in range(1, len(self.phases))]
         self.stop = self.readout.dac_start
 
     @property
     def read_times(self):
-        """Times at which qout holds bit k, just before the k-th shift edge."""
-        return [edge - 10e-9 for edge in self.readout.shift_edges]
+        """Read times of the first measured acquisition."""
+        return self.windows[0].read_times
 
     def waveforms(self):
         level = {name: [(0.0, 0)] for name in ("count", "ninit", "clk", "edac", "cal", "phi1", "phi2", "qin")}
@@ -80,7 +105,7 @@ class Schedule:
             step(name, start + width, 0)
 
         step("ninit", 100e-9, 1)
-        for phase in (self.first, self.second, self.readout):
+        for phase in (*self.phases, self.readout):
             step("cal", phase.start + 20e-9, phase.cal)
             for k, edge in enumerate(phase.shift_edges):
                 step("qin", edge - CLOCK / 2, (phase.word >> k) & 1)
@@ -94,7 +119,7 @@ class Schedule:
                 pulse("phi2", begin + 100e-9, 80e-9)
                 pulse("clk", begin + 185e-9, 10e-9)
             step("edac", phase.end - 5e-9, 0)
-        for rise, fall in (self.first_count, self.count):
+        for rise, fall in self.counts:
             step("ninit", rise - NINIT_LEAD, 0)
             step("count", rise, 1)
             step("ninit", rise + NINIT_HOLD, 1)

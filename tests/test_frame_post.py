@@ -174,3 +174,43 @@ def test_first_acquisition_moves_the_measured_one():
     long = Schedule(700, 300, first_acquisition=96e-6)
     assert long.count[0] - short.count[0] == pytest.approx(95e-6)
     assert long.count[1] - long.count[0] == pytest.approx(96e-6)
+
+
+def two_frames(schedule, frames):
+    """Ideal waveforms of a run with two measured acquisitions, (word, pulses) for each."""
+    time = np.linspace(0, schedule.windows[-1].read_times[-1] + 50e-9, 800001)
+    pulse, qout = np.zeros_like(time), np.zeros_like(time)
+    for window, (word, pulses) in zip(schedule.windows, frames):
+        for start in np.linspace(window.count[0] + 50e-9, window.count[1] - 50e-9, pulses):
+            pulse[(time >= start) & (time < start + 10e-9)] = SUPPLY
+        edges = [window.reader.start, *window.reader.shift_edges]
+        for k in range(10):
+            if (word >> k) & 1:
+                qout[(time >= edges[k] + 2e-9) & (time < edges[k + 1] + 2e-9)] = SUPPLY
+    return time, qout, pulse, np.full_like(time, 0.38)
+
+
+def test_third_refresh_adds_a_measured_acquisition():
+    merged = Schedule(700, 300, acquisition=20e-6, first_acquisition=5e-6, first_refresh="offset",
+                      last_refresh="offset", then_refresh="gain")
+    assert [phase.cal for phase in merged.phases] == [0, 0, 1]
+    assert merged.phases[2].word == 300
+    assert len(merged.windows) == 2
+    first, second = merged.windows
+    assert first.reader is merged.phases[2] and second.reader is merged.readout
+    assert second.second.start == pytest.approx(first.count[1])
+    assert second.count[1] - second.count[0] == pytest.approx(20e-6)
+    assert merged.read_times == first.read_times
+    with pytest.raises(ValueError):
+        Schedule(700, 300, then_refresh="both")
+
+
+def test_each_window_reads_its_own_frame():
+    merged = Schedule(700, 300, acquisition=20e-6, first_acquisition=5e-6, first_refresh="offset",
+                      last_refresh="offset", then_refresh="gain")
+    waves = two_frames(merged, [(37, 37), (150, 150)])
+    first, second = (frame_post.figures(window, *waves, SUPPLY) for window in merged.windows)
+    assert (first["reading"], first["pulses"], first["readout_errors"]) == (37, 37, 0)
+    assert (second["reading"], second["pulses"], second["readout_errors"]) == (150, 150, 0)
+    swapped = two_frames(merged, [(150, 37), (37, 150)])
+    assert [frame_post.figures(window, *swapped, SUPPLY)["readout_errors"] for window in merged.windows] == [113, 113]

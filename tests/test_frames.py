@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import frames  # noqa: E402
+from stimulus import Schedule  # noqa: E402
 
 
 def test_linear_readings_give_no_error():
@@ -171,6 +172,27 @@ def test_costs_of_each_frame_and_all_notices():
     assert found["b_evaluations_per_pulse"] == 1.8e5
 
 
+def test_readings_of_one_run_share_its_cost():
+    each = {"pulses": 100, "iterations": 9e4, "evaluations_per_pulse": 1.8e5, "cpu_s": 110.0, "time_reversals": 2}
+    found = frames.costs({"offset_dark": each, "gain_dark": {"pulses": 30}})
+    assert found["offset_dark_iterations"] == 9e4 and found["gain_dark_pulses"] == 30
+    assert "gain_dark_iterations" not in found and found["time_reversals"] == 2
+
+
+def test_labels_name_the_readings_of_a_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    merged = Schedule(700, 226, first_refresh="offset", last_refresh="offset", then_refresh="gain")
+    with pytest.raises(ValueError, match="1 labels for 2"):
+        frames.readings({"dark": (merged, 0.0, 15e-12, 0.0)}, 0.688)
+
+    def run_all(tasks):
+        return {name: {"offset": {"reading": 30}, "gain": {"reading": 34}} for name in tasks}
+
+    monkeypatch.setattr(frames, "run_all", run_all)
+    found = frames.readings({"dark": (merged, 0.0, 15e-12, 0.0)}, 0.688, labels=frames.PHASES)
+    assert found == {"offset_dark": {"reading": 30}, "gain_dark": {"reading": 34}}
+
+
 def test_threshold_of_a_falling_output():
     level = np.linspace(0, 1.2, 121)
     output = 1.2 / (1 + np.exp((level - 0.7) / 0.02))
@@ -249,6 +271,29 @@ def test_a_run_takes_the_own_core_then_a_spare_one(monkeypatch, tmp_path):
     frames.give_core(None)
 
 
+def test_the_first_listed_run_takes_the_next_free_core(monkeypatch):
+    monkeypatch.delenv("FRAME_SPARE", raising=False)
+    monkeypatch.setattr(frames, "SPARE_WAIT", 0.02)
+    order = []
+
+    def waiter(rank):
+        frames.RANK.value = rank
+        core = frames.take_core()
+        order.append(rank)
+        time.sleep(0.1)
+        frames.give_core(core)
+
+    held = frames.take_core()
+    threads = [threading.Thread(target=waiter, args=(rank,)) for rank in (2, 1)]
+    for thread in threads:
+        thread.start()
+        time.sleep(0.1)
+    frames.give_core(held)
+    for thread in threads:
+        thread.join(5)
+    assert order == [1, 2] and frames.WAITING == []
+
+
 def test_all_tasks_run_and_give_their_results(monkeypatch):
     found = frames.run_all({name: (lambda value=value: value * 2) for name, value in (("a", 1), ("b", 2), ("c", 3))})
     assert found == {"a": 2, "b": 4, "c": 6}
@@ -287,7 +332,7 @@ def test_each_frame_gets_its_signal_onset_and_the_threshold(monkeypatch, tmp_pat
 
     monkeypatch.setattr(frames, "deck", deck)
     with pytest.raises(RuntimeError):
-        frames.readings({"late": ("schedule", 1e-6, 15e-12, 88e-6)}, 0.688)
+        frames.readings({"late": (Schedule(700, 226), 1e-6, 15e-12, 88e-6)}, 0.688)
     assert given["late"] == (1e-6, 15e-12, 0.688, 88e-6)
 
 

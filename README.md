@@ -123,7 +123,10 @@ logs. The commits after d34edc3 change only documents, records, pending reasons 
 of benches/area.py.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
-drive each reference through 1 kOhm with 100 pF. The sink, DAC and droop benches drive them
+drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
+in one run for each signal (dark, 100 nA and 1.00 uA): communications A and B convert the offset
+word and C the gain word, so the last acquisition is the frame after a gain refresh with the
+offset hold drooped for a whole frame. The sink, DAC and droop benches drive them
 through 1 kOhm with 10 pF.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |

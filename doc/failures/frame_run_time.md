@@ -148,3 +148,46 @@ guard with both terms 0.1 V wide. A 0.15 V cmp term let a dark frame stop at a s
 
 The budget needs about 40% fewer evaluations than the kept settings, which only fewer
 transistors or fewer edges a pulse can give.
+
+## Run time of the pixel configuration
+
+In the clean-clone CI run of d34edc3 the pixel configuration took 7,736 s with 49,090 CPU s
+in ngspice runs, on a host where the frame at tt took 3,080 CPU s against 1,424 s the day
+before. The linearity bench took 22,906 CPU s although two of its corners stopped early, the
+input_cap bench 11,449 s and the frame bench 9,081 s. A linearity bench that runs through at
+every corner costs about 15,000 CPU s a corner on such a host, and the gain phase's 1.00 uA
+run alone took 4,870 s at ss_cold.
+
+The linearity bench now reads both refresh phases in one run for each signal. Communications
+A and B convert the offset word, C the gain word, and the acquisitions after B and C are the
+frames after an offset refresh and after a gain refresh, the latter with the offset hold
+drooped for a whole frame as before. Three runs of about 243 us replace six of 143 and 205 us,
+so the bench simulates 30% less time. The longest run is 18% longer than the gain phase's run
+was, so the three frame benches now come first in signoff/pixel.toml, linearity ahead of
+input_cap and frame.
+
+A guard term on vint against the gain level let the step limit grow on the ramps. Slice bench
+at each corner, the reference unchanged at gear, reltol 1e-5, trtol 1 and 1 ns (in the CI run
+of d34edc3, 1 ns without the term: 0.033% and 0.031% at ss_cold, 0.119% and 0.091% at ff_hot,
+4,698 and 3,757 iterations a pulse at 100 nA):
+
+| Step limit, term width | Corner | Iterations a pulse at 100 nA, 1.00 uA | Error at 100 nA, 1.00 uA |
+|---|---|---|---|
+| 5 ns, 20 mV | ss_cold | 2331, 1903 | 0.079%, 0.069% |
+| 10 ns, 20 mV | ss_cold | 2116, 1857 | 0.079%, 0.068% |
+| 5 ns, 50 mV | ss_cold | 2274, 1869 | 0.079%, 0.061% |
+| 10 ns, 50 mV | ss_cold | stopped at 7.37 us at 100 nA | |
+| 5 ns, 20 mV | tt | 2237, 1902 | 0.104%, 0.078% |
+| 10 ns, 20 mV | tt | 1988, 1893 | 0.040%, 0.079% |
+| 2 ns, 20 mV | ff_hot | 2743, - | 0.194%, 0.173% |
+| 3 ns, 20 mV | ff_hot | 2366, - | 0.194%, 0.176% |
+| 5 ns, 20 mV | ff_hot | 2070, 1864 | 0.195%, 0.173% |
+| 5 ns, 10 mV | ff_hot | 2042, - | 0.198%, 0.169% |
+| 10 ns, 20 mV | ff_hot | 1890, 1887 | 0.199%, 0.173% |
+
+The term halves the cost of the 100 nA slice and leaves the 1.00 uA slice as it was, because
+the pulses' edges, not the ramp, set the steps there. At ff_hot it makes every decision about
+0.1 ns later than the reference whatever the step limit, which leaves at most 0.006 points
+of the 0.2% allowed.
+It was not kept: a solver that sits at its own limit at one corner would move every frame's
+trajectory for a figure that the next circuit change can push past it.
