@@ -162,9 +162,14 @@ The linearity bench now reads both refresh phases in one run for each signal. Co
 A and B convert the offset word, C the gain word, and the acquisitions after B and C are the
 frames after an offset refresh and after a gain refresh, the latter with the offset hold
 drooped for a whole frame as before. Three runs of about 243 us replace six of 143 and 205 us,
-so the bench simulates 30% less time. The longest run is 18% longer than the gain phase's run
-was, so the three frame benches now come first in signoff/pixel.toml, linearity ahead of
-input_cap and frame.
+so the bench simulates 30% less time, and a bench's runs take free cores in the order listed,
+the 1.00 uA run first. In the clean-clone CI run of 9a1ea3e the bench at ss_cold took 8,631 CPU s
+(686, 1,356, 1,797 and 4,793 s for the confirming frame and the dark, 100 nA and 1.00 uA runs)
+where the run of d34edc3 had taken 14,945 s on a host about 1.3 times slower, and it read the
+same 35, 91 and 599 counts after the offset refresh. The 1.00 uA run is 18% longer than the gain
+phase's run was and bounded the pixel configuration's 5,519 s. signoff started the frame bench
+and linearity at tt and ss_cold first, as before, although linearity now leads the benches in
+signoff/pixel.toml.
 
 A guard term on vint against the gain level let the step limit grow on the ramps. Slice bench
 at each corner, the reference unchanged at gear, reltol 1e-5, trtol 1 and 1 ns (in the CI run

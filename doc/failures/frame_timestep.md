@@ -174,3 +174,11 @@ step is cut to 1.25e-21 s:
 A change of 0.01 um in one junction trim decides between a stop and none, with no device that
 the stop follows, so no change to the circuit was made for it; the rows that lost a figure are
 on the pending list.
+
+The linearity bench's runs of commit 9a1ea3e read both refresh phases in one run, and up to the
+end of the frame after the offset refresh each run is the former offset phase run. In its
+clean-clone CI run the 100 nA run at tt stopped at the same 80.24 us, ngspice naming det, and
+the confirming dark frame at ff_hot, whose deck did not change, at the same 43.25 us. A trial of
+the same bench with 12 us acquisitions at tt (outside the project) stopped its 1.00 uA run at
+32.55 us, in the first acquisition. Its confirming frame was 12 us long, so its corrected
+offset code, and with it the whole trajectory, differs from the full-length bench's.
