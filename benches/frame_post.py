@@ -38,19 +38,21 @@ def reading(time, qout, times, threshold):
     return sum(bit << k for k, bit in enumerate(bits))
 
 
-def figures(schedule, time, qout, pulse, source, supply):
+def figures(window, time, qout, pulse, source, supply):
+    """Reading, pulses and read-out errors of one measured acquisition, and the sink's drift
+    during the communication before it."""
     threshold = THRESHOLD_FRACTION * supply
-    if time[-1] < schedule.read_times[-1]:
+    if time[-1] < window.read_times[-1]:
         raise ValueError("the run ended before the read-out")
-    counted = reading(time, qout, schedule.read_times, threshold)
-    pulses = rising_edges(time, pulse, threshold, schedule.count[0], schedule.count[1] + 50e-9)
+    counted = reading(time, qout, window.read_times, threshold)
+    pulses = rising_edges(time, pulse, threshold, window.count[0], window.count[1] + 50e-9)
     errors = abs(counted - min(pulses, 2**10 - 1)) if pulses else 2**10
-    settled = (time >= schedule.second.start - SETTLED_WINDOW) & (time < schedule.second.start)
+    settled = (time >= window.before.start - SETTLED_WINDOW) & (time < window.before.start)
     if not settled.any():
         raise ValueError("no sink samples before count falls")
     held = np.mean(source[settled])
-    window = (time >= schedule.second.start) & (time <= schedule.second.end)
-    drift = np.max(np.abs(source[window] - held)) / SINK_OHMS
+    during = (time >= window.before.start) & (time <= window.before.end)
+    drift = np.max(np.abs(source[during] - held)) / SINK_OHMS
     return {"reading": counted, "pulses": pulses, "readout_errors": errors, "comm_sink_na": drift * 1e9}
 
 

@@ -37,7 +37,7 @@ class Window:
     """One measured acquisition: the communication before it, its count window and the
     communication that shifts its count out."""
 
-    second: Phase
+    before: Phase
     count: tuple
     reader: Phase
 
@@ -86,11 +86,6 @@ class Schedule:
         readers = [*self.phases[2:], self.readout]
         self.windows = [Window(self.phases[k], self.counts[k], readers[k - 1]) for k in range(1, len(self.phases))]
         self.stop = self.readout.dac_start
-
-    @property
-    def read_times(self):
-        """Read times of the first measured acquisition."""
-        return self.windows[0].read_times
 
     def waveforms(self):
         level = {name: [(0.0, 0)] for name in ("count", "ninit", "clk", "edac", "cal", "phi1", "phi2", "qin")}

@@ -14,7 +14,7 @@ SUPPLY = 1.2
 def synthetic(schedule, word, pulses, drift_volts=(0.0, 0.0)):
     """Waveforms of an ideal frame: pulses spread over the acquisition, the word on qout
     bit by bit at the read-out, and a sink node that moves during communication B."""
-    time = np.linspace(0, schedule.read_times[-1] + 50e-9, 400001)
+    time = np.linspace(0, schedule.windows[0].read_times[-1] + 50e-9, 400001)
     pulse = np.zeros_like(time)
     starts = np.linspace(schedule.count[0] + 50e-9, schedule.count[1] - 50e-9, pulses) if pulses else []
     for start in starts:
@@ -25,7 +25,7 @@ def synthetic(schedule, word, pulses, drift_volts=(0.0, 0.0)):
         if (word >> k) & 1:
             qout[(time >= edges[k] + 2e-9) & (time < edges[k + 1] + 2e-9)] = SUPPLY
     source = np.full_like(time, 0.38)
-    middle = (schedule.second.start + schedule.second.end) / 2
+    middle = (schedule.windows[0].before.start + schedule.windows[0].before.end) / 2
     source[(time > middle) & (time < middle + 100e-9)] += drift_volts[0]
     source[(time > middle + 200e-9) & (time < middle + 300e-9)] += drift_volts[1]
     return time, qout, pulse, source
@@ -37,37 +37,37 @@ def schedule():
 
 
 def test_reading_and_pulses_agree(schedule):
-    found = frame_post.figures(schedule, *synthetic(schedule, 718, 718), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 718, 718), SUPPLY)
     assert found["reading"] == 718
     assert found["pulses"] == 718
     assert found["readout_errors"] == 0
 
 
 def test_bit_order_is_lsb_first(schedule):
-    found = frame_post.figures(schedule, *synthetic(schedule, 1, 1), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 1, 1), SUPPLY)
     assert found["reading"] == 1
-    found = frame_post.figures(schedule, *synthetic(schedule, 512, 512), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 512, 512), SUPPLY)
     assert found["reading"] == 512
 
 
 def test_wrong_reading_is_an_error(schedule):
-    found = frame_post.figures(schedule, *synthetic(schedule, 359, 718), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 359, 718), SUPPLY)
     assert found["readout_errors"] == 359
 
 
 def test_empty_frame_counts_as_1024(schedule):
-    found = frame_post.figures(schedule, *synthetic(schedule, 0, 0), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 0, 0), SUPPLY)
     assert found["readout_errors"] == 1024
 
 
 def test_full_count_is_held(schedule):
-    found = frame_post.figures(schedule, *synthetic(schedule, 1023, 1100), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 1023, 1100), SUPPLY)
     assert found["readout_errors"] == 0
 
 
 @pytest.mark.parametrize("drift", [(0.0066, -0.0033), (-0.0033, 0.0066), (-0.0066, 0.0033)])
 def test_sink_drift_is_the_largest_magnitude(schedule, drift):
-    found = frame_post.figures(schedule, *synthetic(schedule, 718, 718, drift), SUPPLY)
+    found = frame_post.figures(schedule.windows[0], *synthetic(schedule, 718, 718, drift), SUPPLY)
     assert found["comm_sink_na"] == pytest.approx(100, rel=1e-3)
 
 
@@ -75,7 +75,7 @@ def test_run_cut_short_fails(schedule):
     time, qout, pulse, source = synthetic(schedule, 718, 718)
     keep = time < schedule.readout.start
     with pytest.raises(ValueError):
-        frame_post.figures(schedule, time[keep], qout[keep], pulse[keep], source[keep], SUPPLY)
+        frame_post.figures(schedule.windows[0], time[keep], qout[keep], pulse[keep], source[keep], SUPPLY)
 
 
 def test_garbled_data_fails(tmp_path):
@@ -198,9 +198,8 @@ def test_third_refresh_adds_a_measured_acquisition():
     assert len(merged.windows) == 2
     first, second = merged.windows
     assert first.reader is merged.phases[2] and second.reader is merged.readout
-    assert second.second.start == pytest.approx(first.count[1])
+    assert second.before is merged.phases[2] and second.before.start == pytest.approx(first.count[1])
     assert second.count[1] - second.count[0] == pytest.approx(20e-6)
-    assert merged.read_times == first.read_times
     with pytest.raises(ValueError):
         Schedule(700, 300, then_refresh="both")
 
