@@ -118,8 +118,8 @@ layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 9a
 empty HOME, which ended with exit 0 after 108 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
 tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench logs. The
-commits after 9a1ea3e change only documents, records, pending reasons and a comment in
-signoff/pixel.toml.
+commits after 9a1ea3e change only documents, records, pending reasons, a comment in
+signoff/pixel.toml and names in the frame read-out, which change no figure.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
