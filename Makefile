@@ -83,10 +83,13 @@ crossed: logic
 unit:
 	python3 -m pytest -q tests
 
-# Configurations run one after another. The frame benches take spare cores from lock files in
-# SPARE_DIR beside the one that signoff gives each of them, so signoff gets OWN_CORES and no
-# more ngspice runs than CORES are busy at once.
-CONFIGS = $(filter-out %.limits.toml signoff/try% $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+# The pixel configuration runs at normal priority with OWN_CORES of its own; its frame benches
+# take spare cores from lock files in SPARE_DIR beside the one that signoff gives each of them,
+# so no more of its ngspice runs than CORES are busy at once. The other configurations run at
+# the same time in the idle scheduling class (chrt --idle), so they take only the cores that the
+# pixel's runs leave idle, and their logs are printed after the pixel's.
+CONFIG_LOGS = build/configs
+IDLE_CONFIGS = $(filter-out %.limits.toml signoff/try% $(CONFIG),$(wildcard signoff/*.toml))
 CORES = 8
 SPARE_CORES = 3
 OWN_CORES = $(shell echo $$(( $(CORES) - $(SPARE_CORES) )))
@@ -98,11 +101,22 @@ spare:
 	@for core in $$(seq $(SPARE_CORES)); do : > $(SPARE_DIR)/core$$core; done
 
 test: logic unit spare
-	@status=0; for config in $(CONFIGS); do \
-	  cores=$(CORES); [ "$$config" = "$(CONFIG)" ] && cores=$(OWN_CORES); \
-	  echo "$$ signoff run $$config -j $$cores"; \
-	  FRAME_SPARE=$(SPARE_DIR) signoff run $$config -j $$cores || status=1; \
-	done; exit $$status
+	@rm -rf $(CONFIG_LOGS) && mkdir -p $(CONFIG_LOGS); \
+	for config in $(IDLE_CONFIGS); do \
+	  log=$(CONFIG_LOGS)/$$(basename $$config .toml); \
+	  { echo "$$ chrt --idle 0 signoff run $$config -j $(CORES)"; \
+	    chrt --idle 0 signoff run $$config -j $(CORES); echo $$? > $$log.status; } > $$log.log 2>&1 & \
+	done; \
+	status=0; \
+	echo "$$ signoff run $(CONFIG) -j $(OWN_CORES)"; \
+	FRAME_SPARE=$(SPARE_DIR) signoff run $(CONFIG) -j $(OWN_CORES) || status=1; \
+	wait; \
+	for config in $(IDLE_CONFIGS); do \
+	  log=$(CONFIG_LOGS)/$$(basename $$config .toml); \
+	  cat $$log.log; \
+	  [ "$$(cat $$log.status 2>/dev/null)" = 0 ] || { echo "$$config: exit $$(cat $$log.status 2>/dev/null || echo unknown)"; status=1; }; \
+	done; \
+	exit $$status
 
 # estimated block areas before layout
 area: logic

@@ -570,28 +570,36 @@ def corrected_code(code, reading, acquisition=FRAME):
 
 
 PHASES = ("offset", "gain")
+# The confirming dark frame counts over half an acquisition: at 16 counts and 2.35 counts a code
+# it still places the code within about a fifth of a code, and it is the first run of the
+# bench's longest chain, which the 1.00 uA run ends.
+CONFIRM_SHARE = 0.5
 # The signal flows from power-up, because the input block takes some 50 us to settle after a
 # step of the signal. Communications A and B both refresh the offset hold, so that its step
-# from the level that the power-up clamps to the converted one settles within the 40 us
-# first acquisition. C refreshes the gain hold, and in the acquisition after it the offset
-# hold has drooped for a whole frame.
-LINEARITY_FIRST_ACQUISITION = 40e-6
+# from the level that the power-up clamps to the converted one settles within the first
+# acquisition. C refreshes the gain hold, and in the acquisition after it the offset hold has
+# drooped for a whole frame. The first acquisition ends once the pulse period has settled from
+# power-up: at ss_cold the dark period comes within 0.2% of its settled value about 30 us
+# after count rises, 100 nA within 12 us and 1.00 uA within 4 us (doc/failures/frame_run_time.md).
+# The 1.00 uA run, the longest, takes 12 us.
+SIGNALS = {"signal_1u": 1e-6, "signal_100n": 100e-9, "dark": 0.0}
+LINEARITY_FIRST_ACQUISITION = {"signal_1u": 12e-6, "signal_100n": 40e-6, "dark": 40e-6}
 
 
 def linearity(offset_word=None, acquisition=FRAME):
     """Dark, 100 nA and 1.00 uA readings in each refresh phase, with the offset code from the
-    sweep corrected by one confirming dark frame. Each run reads the frame after an offset
-    refresh and then the frame after a gain refresh."""
+    sweep corrected by one confirming dark frame of half an acquisition. Each run reads the
+    frame after an offset refresh and then the frame after a gain refresh."""
     threshold = clear_threshold()
     sweep_code = offset_word if offset_word is not None else dark_code()
-    confirm = Schedule(sweep_code, GAIN_WORD, acquisition, first_acquisition=FIRST_ACQUISITION)
+    confirm = Schedule(sweep_code, GAIN_WORD, acquisition * CONFIRM_SHARE, first_acquisition=FIRST_ACQUISITION)
     found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
-    code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition)
+    code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition * CONFIRM_SHARE)
 
     # longest runs first, so that the bench ends sooner when it has spare cores
-    schedule = Schedule(code, GAIN_WORD, acquisition, first_acquisition=LINEARITY_FIRST_ACQUISITION,
-                        first_refresh="offset", last_refresh="offset", then_refresh="gain")
-    runs = {name: (schedule, signal, 15e-12, 0.0) for name, signal in (("signal_1u", 1e-6), ("signal_100n", 100e-9), ("dark", 0.0))}
+    runs = {name: (Schedule(code, GAIN_WORD, acquisition, first_acquisition=LINEARITY_FIRST_ACQUISITION[name],
+                            first_refresh="offset", last_refresh="offset", then_refresh="gain"), signal, 15e-12, 0.0)
+            for name, signal in SIGNALS.items()}
     found.update(checked(readings(runs, threshold, labels=PHASES)))
     return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
             "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}

@@ -193,6 +193,33 @@ def test_labels_name_the_readings_of_a_run(monkeypatch, tmp_path):
     assert found == {"offset_dark": {"reading": 30}, "gain_dark": {"reading": 34}}
 
 
+def test_linearity_runs_read_both_phases_at_the_corrected_code(monkeypatch):
+    monkeypatch.setattr(frames, "clear_threshold", lambda: 0.688)
+    given = {}
+
+    def readings(runs, threshold, labels=("",)):
+        given.update(runs)
+        if "confirm_dark" in runs:
+            return {"confirm_dark": {"reading": 16 + 2 * 2.35, "pulses": 21, "readout_errors": 0}}
+        counts = {"dark": 32, "signal_100n": 102, "signal_1u": 732}
+        return {f"{label}_{name}": {"reading": counts[name], "pulses": counts[name], "readout_errors": 0}
+                for name in runs for label in labels}
+
+    monkeypatch.setattr(frames, "readings", readings)
+    found = frames.linearity(offset_word=700)
+    confirm = given["confirm_dark"][0]
+    assert confirm.offset_word == 700
+    assert confirm.count[1] - confirm.count[0] == pytest.approx(48e-6)
+    assert found["dark_code"] == 702
+    for name in ("dark", "signal_100n", "signal_1u"):
+        schedule = given[name][0]
+        assert schedule.offset_word == 702
+        assert [window.before.cal for window in schedule.windows] == [0, 1]
+        assert [window.count[1] - window.count[0] for window in schedule.windows] == pytest.approx([96e-6, 96e-6])
+    assert given["signal_1u"][0].stop < given["dark"][0].stop == given["signal_100n"][0].stop
+    assert found["error_pct"] == pytest.approx(0.0)
+
+
 def test_threshold_of_a_falling_output():
     level = np.linspace(0, 1.2, 121)
     output = 1.2 / (1 + np.exp((level - 0.7) / 0.02))

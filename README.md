@@ -125,8 +125,10 @@ The frame decks (function, linearity, input_capacitance, power and switching_ene
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
 in one run for each signal (dark, 100 nA and 1.00 uA): communications A and B convert the offset
 word and C the gain word, so the last acquisition is the frame after a gain refresh with the
-offset hold drooped for a whole frame. The sink, DAC and droop benches drive them
-through 1 kOhm with 10 pF.
+offset hold drooped for a whole frame. Its first acquisition, from power-up to communication B,
+is 40 us at dark and 100 nA and 12 us at 1.00 uA, where the pulse period settles sooner, and
+the confirming dark frame that corrects the sweep's offset code counts over 48 us. The sink,
+DAC and droop benches drive the references through 1 kOhm with 10 pF.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -190,12 +192,15 @@ make sim     # one frame of the whole pixel at typical
 make test    # unit tests, the lock check and signoff run on every configuration
 ```
 
-`make test` runs the configurations one after another: signoff/core_mismatch.toml (the
-integrator core over ten fixed-seed mismatch samples at tt and ss_cold),
-signoff/sink_mismatch.toml (the sink over thirty samples at tt and ss_cold) and
-signoff/pixel.toml. The pixel configuration runs with five cores of its own; the frame benches
-(frame, linearity, input_cap, power) take up to three more through lock files in build/spare,
-so that no more ngspice runs than the eight cores are busy at once. Each ngspice run is one
+`make test` runs three configurations at once: signoff/pixel.toml at normal priority, and
+signoff/core_mismatch.toml (the integrator core over ten fixed-seed mismatch samples at tt and
+ss_cold) and signoff/sink_mismatch.toml (the sink over thirty samples at tt and ss_cold) in the
+idle scheduling class (`chrt --idle 0`), so that they take only the cores that the pixel's runs
+leave idle and cannot slow its longest chain of runs. Their logs are printed after the pixel's,
+and any of the three that fails fails the target. The pixel configuration runs with five cores
+of its own; the frame benches (frame, linearity, input_cap, power) take up to three more
+through lock files in build/spare, so that no more of its ngspice runs than the eight cores are
+busy at once. Each ngspice run is one
 thread, every seed is fixed, and each frame runs once: a frame that stops fails its bench.
 
 | Target | Runs | Record |

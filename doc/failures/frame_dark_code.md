@@ -20,3 +20,7 @@ sinks more current and lowers the reading). Every later frame uses the corrected
 each refresh phase has its own dark frame. Only a dark reading outside 8 to 64 counts after
 the correction fails the bench. A confirming reading of 0 or full scale is clipped and gives
 no step, so it fails the bench as well. The counts scale with the acquisition time.
+
+The confirming frame counts over half an acquisition, 16 counts at the target and 2.35 counts
+a code, which places the code within about a fifth of a code. It starts the bench's longest
+chain of runs, which the 1.00 uA run ends.

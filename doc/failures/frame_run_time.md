@@ -196,3 +196,46 @@ the pulses' edges, not the ramp, set the steps there. At ff_hot it makes every d
 of the 0.2% allowed.
 It was not kept: a solver that sits at its own limit at one corner would move every frame's
 trajectory for a figure that the next circuit change can push past it.
+
+The CI run of the commits up to 33edb04, whose benches are those of 9a1ea3e, passed the 120
+minutes that a run may take and did not land; the clean-clone run of 9a1ea3e here had taken 108. Three changes shorten the
+linearity bench's chain of runs at ss_cold and fill the cores that the pixel configuration
+leaves idle, without changing a circuit or a solver setting:
+
+- `make test` runs the two mismatch configurations beside the pixel's in the idle scheduling
+  class (`chrt --idle 0`), so that they take only cores that the pixel's runs leave idle. In the
+  run of 9a1ea3e they took 441 and 488 s before the pixel configuration started; in the pixel
+  configuration the three spare cores serve only the frame benches' runs, and the 1.00 uA
+  linearity run at ss_cold ran alone in its bench for its last 4,793 s. Run at the same time
+  on a host with other load (`make test` with the sink configuration in the place of the
+  pixel's), the two configurations took 516 s and 806 s and gave the figures of the run of
+  9a1ea3e.
+- The confirming dark frame counts over 48 us, half an acquisition (doc/failures/frame_dark_code.md).
+- The 1.00 uA run's first acquisition is 12 us, against 40 us at dark and 100 nA, because the
+  pulse period settles from power-up much sooner at 1.00 uA. That run is 215 us long, against
+  243 us.
+
+The settling was read on the first 64 us of the three linearity runs at ss_cold, with the
+sweep's code of 809, the schedule of 33edb04 and a 40 us first acquisition (count rises at
+3.3 us, communication B from 43.3 to 46.4 us):
+
+| Signal | First periods after count rises | Within 0.2% of the settled period | Period before B, after B |
+|---|---|---|---|
+| dark | 3,090 ns at 10.1 us, 2,529 ns at 20.7 us | about 30 us after count rises | 2,443 ns, 2,420 ns 17 us after B |
+| 100 nA | 1,128 ns at 5.6 us, 1,010 ns at 14.9 us | about 12 us | 1,008.4 ns, 1,002.3 ns 17 us after B |
+| 1.00 uA | 162.4 ns from 3 to 5 us, 159.9 ns from 5 to 7 us | about 4 us | 159.47 ns, 159.23 ns |
+
+At 1.00 uA the period then falls by about 0.003% a microsecond on both sides of communication B,
+so the frames measured 28 us earlier read about 0.1% fewer counts from that drift. Communication
+B moves the sink by about 1 nA in every run, the part of the offset hold's first conversion
+that the isolated gate kept (0.07 mV on the sink's source), and the period settles from it
+over about 10 us of the measured frame; dark and 100 nA read it as before.
+
+The linearity bench of this commit at the three corners (signoff sim outside CI, on a host where
+the frame at tt took 1,474 CPU s) read at ss_cold the same dark and 100 nA counts as the run of
+9a1ea3e (35 and 91 after the offset refresh, 35 and 92 after the gain refresh, code 810 from the
+sweep's 809 and a confirming reading of 19; the dark and 100 nA decks are unchanged) and 598 and 601 at 1.00 uA,
+one count fewer than the 599 and 602 of that run: 0.54% and 0.70% linearity, against 0.71% and
+0.53%. Its 1.00 uA run took 2,526 CPU s after a
+confirming frame of 206 s. At tt the 100 nA run stopped at 80.24 us and at ff_hot the confirming
+frame at 43.25 us, as before (doc/failures/frame_timestep.md).

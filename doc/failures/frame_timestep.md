@@ -182,3 +182,26 @@ the confirming dark frame at ff_hot, whose deck did not change, at the same 43.2
 the same bench with 12 us acquisitions at tt (outside the project) stopped its 1.00 uA run at
 32.55 us, in the first acquisition. Its confirming frame was 12 us long, so its corrected
 offset code, and with it the whole trajectory, differs from the full-length bench's.
+
+Linear solver trials on copies of the three stopping decks, run outside CI on the working tree
+of the commit after 33edb04 (the slice at 100 nA at tt; the linearity bench's 100 nA run at
+tt; its confirming dark frame at ff_hot, now 48 us long):
+
+| Change to the copy | Slice, 100 nA, tt | Linearity 100 nA run, tt | Confirming dark frame, ff_hot |
+|---|---|---|---|
+| none (KLU) | 4.29424 us | 80.24 us, ngspice naming det | 43.25 us |
+| gmin 1e-10 or pivtol 1e-15 | 4.29424 us | | |
+| rshunt 1e15 or 1e12 Ohm | runs through | | |
+| rshunt 1e13 Ohm | 14.43 us | | |
+| pivrel 1e-2 (KLU's pivoting tolerance) | runs through | 190.23 us | runs through, 39 counts |
+| Sparse in place of KLU | runs through | runs through, 1,050 CPU s | runs through, 39 counts |
+
+In the copies that run through, the slice's fourth pulse rises at 4.2954 us, so the stop falls
+about 1 ns before it, in the comparator's decision. gmin and pivtol leave the stop where it
+was, and whatever changes the pivots or the rounding moves it or removes it. KLU refactors
+with the pivot order of its first factorisation and ngspice orders again only on an exactly
+singular pivot, which fits a stop that a change of rounding decides; it is not shown. Sparse ran
+all three through, but three of the thirty or so frame and slice runs of a CI run stop under
+KLU, so three passes do not show that Sparse is free of the stop. The solver was not changed:
+with the two corners' linearity runs going through, the pixel configuration would take about
+13,000 more CPU s on the host of the run of 9a1ea3e, past the CI time (doc/failures/frame_run_time.md).
