@@ -392,8 +392,8 @@ Review of the repaired budgets
        CI to 85 to 120 minutes.
      - serious
      - Core samples start from an operating point, 1.42 uA stays nominal, input_cap is one
-       frame a case, and CI runs its configurations so that no more ngspice runs than cores
-       are busy, within 90 minutes.
+       frame a case, and CI runs the pixel's configuration with no more ngspice runs than
+       cores and the others beside it in the idle scheduling class, within 90 minutes.
      - runs/test.txt
    * - W6
      - S_int's pmos half was gated by s_az, and S_az never opened after the pulse in which

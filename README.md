@@ -114,12 +114,11 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 9a1ea3e with an
-empty HOME, which ended with exit 0 after 108 minutes on 8 cores, its pixel configuration open.
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 415d13b with an
+empty HOME, which ended with exit 0 after 47 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
 tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench logs. The
-commits after 9a1ea3e change only documents, records, pending reasons, a comment in
-signoff/pixel.toml and names in the frame read-out, which change no figure.
+commit after 415d13b changes only records, documents and pending reasons.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
@@ -134,7 +133,7 @@ DAC and droop benches drive the references through 1 kOhm with 10 pF.
 |---|---|---|---|---|---|
 | function_typical, reading at 1.00 uA | 675 to 825 counts | 700 | - | - | met |
 | function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (808 counts) | met |
-| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.71% | no figure: a frame stopped | open at tt and ff_hot |
+| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.70% | no figure: a frame stopped | open at tt and ff_hot |
 | input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0.27% (372 against 371 counts) | 0% (320) | 0% (438) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
 | core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
@@ -163,17 +162,20 @@ The offset hold droops by 1.14 mV at code 0, 1.13 mV at 1, 0.69 mV at 100, 0.36 
 0.26 mV at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot, worst over the
 gain codes (droop bench of the same run; doc/failures/droop_codes.md). In that run the 100 nA
 linearity run at tt stopped at 80.24 us, in the frame after the offset refresh, the confirming
-dark frame at ff_hot at 43.25 us and the 100 nA slice at tt at 4.29 us, as in the run of d34edc3;
-the run of e16e987 had 0.91% linearity at tt and a slice error of at most 0.089%. At ss_cold the
-linearity is 0.71% after the offset refresh and 0.53% after the gain refresh
+dark frame at ff_hot at 43.25 us and the 100 nA slice at tt at 4.29 us, as in the runs of d34edc3
+and 9a1ea3e; the run of e16e987 had 0.91% linearity at tt and a slice error of at most 0.089%. At
+ss_cold the linearity is 0.54% after the offset refresh and 0.70% after the gain refresh (dark 35
+and 35, 100 nA 91 and 92, 1.00 uA 598 and 601 counts at offset code 810). Copies of the three
+stopping decks ran through with Sparse in place of KLU, which is not shown to cure the stops
 (doc/failures/frame_timestep.md).
 
 The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (2,372, 2,218 and 2,615 CPU s for the frame, against 1,424, 1,297 and 1,573 s for the
-frames of e16e987 on a faster host), against the plan's 170,000; the step guard on the pulse
-latch and the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took
-5,519 s, bounded by the linearity bench at ss_cold, whose 1.00 uA run took 4,793 CPU s
-(doc/failures/frame_run_time.md). The sink moves by
+ff_hot (1,327, 1,203 and 1,437 CPU s for the frame, against 2,372, 2,218 and 2,615 s in the run
+of 9a1ea3e on a slower host), against the plan's 170,000; the step guard on the pulse latch and
+the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 2,794 s,
+bounded by the linearity bench at ss_cold, whose 1.00 uA run took 2,410 CPU s after a 212 s
+confirming frame, and the two mismatch configurations, run beside it in the idle scheduling
+class, ended within a minute of it (doc/failures/frame_run_time.md). The sink moves by
 1.1, 0.7 and 3.2 nA during communication against the plan's 25 nA. Over-trim recovery takes
 9.27, 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
 decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error

@@ -231,7 +231,7 @@ B moves the sink by about 1 nA in every run, the part of the offset hold's first
 that the isolated gate kept (0.07 mV on the sink's source), and the period settles from it
 over about 10 us of the measured frame; dark and 100 nA read it as before.
 
-The linearity bench of this commit at the three corners (signoff sim outside CI, on a host where
+The linearity bench of 415d13b at the three corners (signoff sim outside CI, on a host where
 the frame at tt took 1,474 CPU s) read at ss_cold the same dark and 100 nA counts as the run of
 9a1ea3e (35 and 91 after the offset refresh, 35 and 92 after the gain refresh, code 810 from the
 sweep's 809 and a confirming reading of 19; the dark and 100 nA decks are unchanged) and 598 and 601 at 1.00 uA,
@@ -239,3 +239,12 @@ one count fewer than the 599 and 602 of that run: 0.54% and 0.70% linearity, aga
 0.53%. Its 1.00 uA run took 2,526 CPU s after a
 confirming frame of 206 s. At tt the 100 nA run stopped at 80.24 us and at ff_hot the confirming
 frame at 43.25 us, as before (doc/failures/frame_timestep.md).
+
+In the clean-clone CI run of 415d13b, on a host where the frame at tt took 1,327 CPU s against
+2,372 s in the run of 9a1ea3e, `.ci/run` took 47 minutes. The pixel configuration took 2,794 s:
+its linearity bench at ss_cold started with the configuration, its 1.00 uA run took 2,410 CPU
+s after a confirming frame of 212 s and ended 2.5 minutes before the configuration, whose last
+runs were slice, core and DAC runs. The mismatch configurations ran beside it and ended within
+a minute of it (2,785 and 2,820 s). Every figure but the linearity at ss_cold is that of the run
+of 9a1ea3e. Scaled by the frame's CPU time, the run would take about 84 minutes on the host of
+the run of 9a1ea3e, against its 108.

@@ -183,8 +183,8 @@ the same bench with 12 us acquisitions at tt (outside the project) stopped its 1
 32.55 us, in the first acquisition. Its confirming frame was 12 us long, so its corrected
 offset code, and with it the whole trajectory, differs from the full-length bench's.
 
-Linear solver trials on copies of the three stopping decks, run outside CI on the working tree
-of the commit after 33edb04 (the slice at 100 nA at tt; the linearity bench's 100 nA run at
+Linear solver trials on copies of the three stopping decks, run outside CI with the benches of
+commit 415d13b (the slice at 100 nA at tt; the linearity bench's 100 nA run at
 tt; its confirming dark frame at ff_hot, now 48 us long):
 
 | Change to the copy | Slice, 100 nA, tt | Linearity 100 nA run, tt | Confirming dark frame, ff_hot |
