@@ -118,7 +118,7 @@ layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 41
 empty HOME, which ended with exit 0 after 47 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
 tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench logs. The
-commit after 415d13b changes only records, documents and pending reasons.
+commits after 415d13b change only records, documents and pending reasons.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
@@ -165,9 +165,10 @@ linearity run at tt stopped at 80.24 us, in the frame after the offset refresh, 
 dark frame at ff_hot at 43.25 us and the 100 nA slice at tt at 4.29 us, as in the runs of d34edc3
 and 9a1ea3e; the run of e16e987 had 0.91% linearity at tt and a slice error of at most 0.089%. At
 ss_cold the linearity is 0.54% after the offset refresh and 0.70% after the gain refresh (dark 35
-and 35, 100 nA 91 and 92, 1.00 uA 598 and 601 counts at offset code 810). Copies of the three
-stopping decks ran through with Sparse in place of KLU, which is not shown to cure the stops
-(doc/failures/frame_timestep.md).
+and 35, 100 nA 91 and 92, 1.00 uA 598 and 601 counts at offset code 810). With Sparse in place
+of KLU, outside CI, the linearity bench read 0.62% at tt and the slice 0.053% there, but the
+1.00 uA linearity run at ff_hot stopped at 132.55 us, so the solver moves the stops rather than
+removing them (doc/failures/frame_timestep.md).
 
 The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
 ff_hot (1,327, 1,203 and 1,437 CPU s for the frame, against 2,372, 2,218 and 2,615 s in the run

@@ -202,6 +202,16 @@ was, and whatever changes the pivots or the rounding moves it or removes it. KLU
 with the pivot order of its first factorisation and ngspice orders again only on an exactly
 singular pivot, which fits a stop that a change of rounding decides; it is not shown. Sparse ran
 all three through, but three of the thirty or so frame and slice runs of a CI run stop under
-KLU, so three passes do not show that Sparse is free of the stop. The solver was not changed:
-with the two corners' linearity runs going through, the pixel configuration would take about
-13,000 more CPU s on the host of the run of 9a1ea3e, past the CI time (doc/failures/frame_run_time.md).
+KLU, so three passes do not show that Sparse is free of the stop. Whole benches with Sparse for
+both the frame solver and the reference (signoff sim outside CI, a scratch copy of 415d13b with
+only that changed) settle it:
+
+| Bench with Sparse | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slice, period error | 0.053% | 0.033% | 0.119% |
+| linearity | 0.62% in both phases (31, 96 and 685 counts at code 726) | | 1.00 uA run stopped at 132.55 us, no node named |
+
+Sparse moves the stops rather than removing them, so the solver was not changed. With the
+linearity runs of two more corners going through, the pixel configuration would also take about
+13,000 more CPU s on the host of the run of 9a1ea3e, past the CI time
+(doc/failures/frame_run_time.md).
