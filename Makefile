@@ -89,6 +89,7 @@ unit:
 # the same time in the idle scheduling class (chrt --idle), so they take only the cores that the
 # pixel's runs leave idle, and their logs are printed after the pixel's.
 CONFIG_LOGS = build/configs
+CONFIG_LOG = $(CONFIG_LOGS)/$$(basename $$config .toml)
 IDLE_CONFIGS = $(filter-out %.limits.toml signoff/try% $(CONFIG),$(wildcard signoff/*.toml))
 CORES = 8
 SPARE_CORES = 3
@@ -103,7 +104,7 @@ spare:
 test: logic unit spare
 	@rm -rf $(CONFIG_LOGS) && mkdir -p $(CONFIG_LOGS); \
 	for config in $(IDLE_CONFIGS); do \
-	  log=$(CONFIG_LOGS)/$$(basename $$config .toml); \
+	  log=$(CONFIG_LOG); \
 	  { echo "$$ chrt --idle 0 signoff run $$config -j $(CORES)"; \
 	    chrt --idle 0 signoff run $$config -j $(CORES); echo $$? > $$log.status; } > $$log.log 2>&1 & \
 	done; \
@@ -112,7 +113,7 @@ test: logic unit spare
 	FRAME_SPARE=$(SPARE_DIR) signoff run $(CONFIG) -j $(OWN_CORES) || status=1; \
 	wait; \
 	for config in $(IDLE_CONFIGS); do \
-	  log=$(CONFIG_LOGS)/$$(basename $$config .toml); \
+	  log=$(CONFIG_LOG); \
 	  cat $$log.log; \
 	  [ "$$(cat $$log.status 2>/dev/null)" = 0 ] || { echo "$$config: exit $$(cat $$log.status 2>/dev/null || echo unknown)"; status=1; }; \
 	done; \

@@ -581,9 +581,8 @@ CONFIRM_SHARE = 0.5
 # drooped for a whole frame. The first acquisition ends once the pulse period has settled from
 # power-up: at ss_cold the dark period comes within 0.2% of its settled value about 30 us
 # after count rises, 100 nA within 12 us and 1.00 uA within 4 us (doc/failures/frame_run_time.md).
-# The 1.00 uA run, the longest, takes 12 us.
-SIGNALS = {"signal_1u": 1e-6, "signal_100n": 100e-9, "dark": 0.0}
-LINEARITY_FIRST_ACQUISITION = {"signal_1u": 12e-6, "signal_100n": 40e-6, "dark": 40e-6}
+# The 1.00 uA run, the longest, takes 12 us. Each run: its signal and first acquisition.
+LINEARITY_RUNS = {"signal_1u": (1e-6, 12e-6), "signal_100n": (100e-9, 40e-6), "dark": (0.0, 40e-6)}
 
 
 def linearity(offset_word=None, acquisition=FRAME):
@@ -594,12 +593,12 @@ def linearity(offset_word=None, acquisition=FRAME):
     sweep_code = offset_word if offset_word is not None else dark_code()
     confirm = Schedule(sweep_code, GAIN_WORD, acquisition * CONFIRM_SHARE, first_acquisition=FIRST_ACQUISITION)
     found = checked(readings({"confirm_dark": (confirm, 0.0, 15e-12, 0.0)}, threshold))
-    code = corrected_code(sweep_code, found["confirm_dark"]["reading"], acquisition * CONFIRM_SHARE)
+    code = corrected_code(sweep_code, found["confirm_dark"]["reading"], confirm.acquisition)
 
     # longest runs first, so that the bench ends sooner when it has spare cores
-    runs = {name: (Schedule(code, GAIN_WORD, acquisition, first_acquisition=LINEARITY_FIRST_ACQUISITION[name],
+    runs = {name: (Schedule(code, GAIN_WORD, acquisition, first_acquisition=first,
                             first_refresh="offset", last_refresh="offset", then_refresh="gain"), signal, 15e-12, 0.0)
-            for name, signal in SIGNALS.items()}
+            for name, (signal, first) in LINEARITY_RUNS.items()}
     found.update(checked(readings(runs, threshold, labels=PHASES)))
     return {"dark_code_sweep": sweep_code, "confirm_reading": found["confirm_dark"]["reading"], "dark_code": code,
             "clear_threshold_v": threshold, **phase_figures(found, acquisition), **costs(found)}
