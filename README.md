@@ -114,11 +114,11 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 415d13b with an
-empty HOME, which ended with exit 0 after 47 minutes on 8 cores, its pixel configuration open.
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 1bb3bfe with an
+empty HOME, which ended with exit 0 after 42 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
 tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench logs. The
-commits after 415d13b change only records, documents and pending reasons.
+commit after 1bb3bfe changes only records and documents.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
@@ -171,10 +171,10 @@ of KLU, outside CI, the linearity bench read 0.62% at tt and the slice 0.053% th
 removing them (doc/failures/frame_timestep.md).
 
 The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (1,327, 1,203 and 1,437 CPU s for the frame, against 2,372, 2,218 and 2,615 s in the run
+ff_hot (1,162, 1,047 and 1,279 CPU s for the frame, against 2,372, 2,218 and 2,615 s in the run
 of 9a1ea3e on a slower host), against the plan's 170,000; the step guard on the pulse latch and
-the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 2,794 s,
-bounded by the linearity bench at ss_cold, whose 1.00 uA run took 2,410 CPU s after a 212 s
+the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 2,399 s,
+bounded by the linearity bench at ss_cold, whose 1.00 uA run took 2,165 CPU s after a 176 s
 confirming frame, and the two mismatch configurations, run beside it in the idle scheduling
 class, ended within a minute of it (doc/failures/frame_run_time.md). The sink moves by
 1.1, 0.7 and 3.2 nA during communication against the plan's 25 nA. Over-trim recovery takes

@@ -215,7 +215,7 @@ leaves idle, without changing a circuit or a solver setting:
   pulse period settles from power-up much sooner at 1.00 uA. That run is 215 us long, against
   243 us.
 
-The settling was read on the first 64 us of the three linearity runs at ss_cold, with the
+The settling was read on the schematic, on the first 64 us of the three linearity runs at ss_cold, with the
 sweep's code of 809, the schedule of 33edb04 and a 40 us first acquisition (count rises at
 3.3 us, communication B from 43.3 to 46.4 us):
 
@@ -231,7 +231,7 @@ B moves the sink by about 1 nA in every run, the part of the offset hold's first
 that the isolated gate kept (0.07 mV on the sink's source), and the period settles from it
 over about 10 us of the measured frame; dark and 100 nA read it as before.
 
-The linearity bench of 415d13b at the three corners (signoff sim outside CI, on a host where
+The linearity bench of 415d13b at the three corners (schematic, signoff sim outside CI, on a host where
 the frame at tt took 1,474 CPU s) read at ss_cold the same dark and 100 nA counts as the run of
 9a1ea3e (35 and 91 after the offset refresh, 35 and 92 after the gain refresh, code 810 from the
 sweep's 809 and a confirming reading of 19; the dark and 100 nA decks are unchanged) and 598 and 601 at 1.00 uA,
@@ -248,3 +248,8 @@ runs were slice, core and DAC runs. The mismatch configurations ran beside it an
 a minute of it (2,785 and 2,820 s). Every figure but the linearity at ss_cold is that of the run
 of 9a1ea3e. Scaled by the frame's CPU time, the run would take about 84 minutes on the host of
 the run of 9a1ea3e, against its 108.
+
+The clean-clone CI run of 1bb3bfe, whose only change to the benches puts each linearity run's
+signal and first acquisition in one table, gave the same figures in 42 minutes, on a host where
+the frame at tt took 1,162 CPU s: the pixel configuration took 2,399 s and its 1.00 uA
+linearity run at ss_cold 2,165 CPU s after a confirming frame of 176 s (runs/test.txt).

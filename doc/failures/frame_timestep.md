@@ -183,7 +183,7 @@ the same bench with 12 us acquisitions at tt (outside the project) stopped its 1
 32.55 us, in the first acquisition. Its confirming frame was 12 us long, so its corrected
 offset code, and with it the whole trajectory, differs from the full-length bench's.
 
-Linear solver trials on copies of the three stopping decks, run outside CI with the benches of
+Linear solver trials on copies of the three stopping decks (schematic), run outside CI with the benches of
 commit 415d13b (the slice at 100 nA at tt; the linearity bench's 100 nA run at
 tt; its confirming dark frame at ff_hot, now 48 us long):
 
@@ -203,7 +203,7 @@ with the pivot order of its first factorisation and ngspice orders again only on
 singular pivot, which fits a stop that a change of rounding decides; it is not shown. Sparse ran
 all three through, but three of the thirty or so frame and slice runs of a CI run stop under
 KLU, so three passes do not show that Sparse is free of the stop. Whole benches with Sparse for
-both the frame solver and the reference (signoff sim outside CI, a scratch copy of 415d13b with
+both the frame solver and the reference (schematic, signoff sim outside CI, a scratch copy of 415d13b with
 only that changed) settle it:
 
 | Bench with Sparse | tt | ss_cold | ff_hot |
