@@ -162,6 +162,16 @@ def deck(folder, schedule, signal, cdet, threshold, signal_start=0.0, dark=DARK,
 
 POWER_RAMP = 5e-6
 POWER_UP = 150e-6
+# one offset share near the end of the power-up run: edac high over this window, phi2 high for
+# 78 ns in it, cal low
+SHARE_EDAC = (POWER_UP - 3e-6, POWER_UP - 2e-6)
+SHARE_PHI2 = (POWER_UP - 2.9e-6, POWER_UP - 2.822e-6)
+
+
+def pulse_source(name, window):
+    """A control source at 0 but high, at vdd, over one window with 1 ns edges."""
+    start, end = window
+    return f"v{name} {name} 0 pwl(0 0 {start:g} 0 {start + 1e-9:g} {{vdd}} {end:g} {{vdd}} {end + 1e-9:g} 0)"
 
 
 def initial_state(folder, schedule, signal, cdet, signal_start=0.0, dark=DARK):
@@ -183,9 +193,12 @@ def reset_state(folder, offset_word, gain_word, current, cdet):
     resistors. An operating point does not serve: with the logic in
     d_cosim the analog and event iterations do not settle at ss_cold, and without it gmin
     and source stepping fail there and the fallback ignores the held levels. Frame decks
-    hold every node at these levels for their operating point."""
+    hold every node at these levels for their operating point. One offset share, with the holds
+    still clamped, leaves the offset share's gate off below vss, as each offset refresh leaves it
+    in operation; from power-up alone it would float near vss."""
     os.makedirs(folder, exist_ok=True)
-    controls = [f"v{name} {name} 0 0" for name in ("count", "ninit", "clk", "edac", "cal", "phi1", "phi2", "qin")]
+    controls = [f"v{name} {name} 0 0" for name in ("count", "ninit", "clk", "cal", "phi1", "qin")]
+    controls += [pulse_source("edac", SHARE_EDAC), pulse_source("phi2", SHARE_PHI2)]
     ramp = [re.sub(r"^(v\w+ \w+ 0) (\{vdd\}|[0-9.]+)$", lambda found: f"{found[1]} pwl(0 0 {POWER_RAMP:g} {found[2]})", part)
             for line in (*pixel_lines(RESET_VIEW), *controls) for part in line.split("\n")]
     clamps = [f"vclamp_{name.split('.')[-1]} {name} 0 {level:.6f}" for name, level in hold_levels(offset_word, gain_word).items()]

@@ -38,7 +38,6 @@ xshare_gain_phase share_gain_on phi2_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xshare_gain_word share_gain_on cal_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * complements at vdd
-xshare_ofs_full share_ofs_full share_ofs_on vdd vss trim_dac_inv
 xshare_gain_full share_gain_full share_gain_on vdd vss trim_dac_inv
 
 * gates that stay on over a hold swing to vrefh only, because an nmos channel under a gate at vdd
@@ -48,14 +47,15 @@ xiso_off iso_off count vrefh vss trim_dac_inv
 xiso_on iso_on iso_off vrefh vss trim_dac_inv
 
 * share switch to the offset hold
-* one thick-oxide nmos. Offset levels lie within 0.5 V of vss, where a thin-oxide nmos under a
-* gate at 0 V leaks 0.5 to 5 nA per um (0.13 to 1 um long) at ff_hot; this one leaks about
-* 4 pA per um there. It needs more gate than vdd at ss_cold, so its capacitor stands on vdd
-* and lifts the gate to 2.0 V at ss_cold and 2.4 V at ff_hot, a level that draws no charge
-* from cs
-xso_boost share_ofs_gate vdd share_ofs_on share_ofs_full phi1 count vdd vss trim_dac_boost
-xso_n cs share_ofs_gate ofs_hold vss sg13_hv_nmos w=0.6u l=0.45u
-xso_dn ofs_hold share_ofs_full ofs_hold vss sg13_hv_nmos w=0.3u l=0.45u $ thick oxide, so its gate at vdd tunnels nothing into the hold
+* one long thin-oxide nmos, whose low threshold passes vrefo, 0.5 V, at ss_cold from a gate at
+* vdd. Offset levels lie within 0.5 V of vss, where a thin-oxide nmos under a gate at 0 V leaks
+* 0.5 to 5 nA per um at ff_hot, so trim_dac_negoff turns it off to below vss: under -0.35 V this
+* one passes under 0.7 pA into a hold at 0 V with cs at 0.5 or 0.9 V at ff_hot
+xso_drive share_ofs_gate share_ofs_on vdd vrefh vss trim_dac_negoff
+xso_n cs share_ofs_gate ofs_hold vss sg13_lv_nmos w=1.5u l=0.5u
+* dummy at vrefo while the share is off, so that its gate tunnels little into a hold near 0 V
+xshare_ofs_off share_ofs_off share_ofs_on vrefo vss trim_dac_inv
+xso_dn ofs_hold share_ofs_off ofs_hold vss sg13_lv_nmos w=0.3u l=0.13u
 
 * share switch to the gain hold
 * two short nmos in series under a bootstrapped gate. A long nmos, which still passes
@@ -70,9 +70,9 @@ xsg_dn gain_hold share_gain_off gain_hold vss sg13_lv_nmos w=0.3u l=0.13u
 * each fF of junction that a hold carries beyond cs lowers its step by 0.34 LSB, about 0.06 LSB
 * for each 0.1 um of width here. They balance the sample switches' junctions on cs and the
 * charge of each share's gate drive, so that the step lies midway between ss_cold and ff_hot
-xjs cs vss cs vss sg13_lv_nmos w=0.6u l=0.13u
-xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=2.7u l=0.13u
-xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.3u l=0.13u
+xjs cs vss cs vss sg13_lv_nmos w=0.15u l=0.13u
+xjo ofs_hold vss ofs_hold vss sg13_lv_nmos w=2.1u l=0.13u
+xjg gain_hold vss gain_hold vss sg13_lv_nmos w=5.35u l=0.13u
 
 * iso_ofs, 50 fF on the gate side
 xio_n ofs_hold iso_on ofs_gate vss sg13_lv_nmos w=0.3u l=0.13u
@@ -97,6 +97,41 @@ xw_gain_gate gain_gate vss cparasitic c=5f
 
 .ends trim_dac
 
+.subckt trim_dac_negoff gate on vdd vrefh vss
+* on: xpass joins the gate to a, at vdd. off: a falls and xpass pulls the gate down towards the
+* threshold of xpass; xpass is then cut off, and the capacitor, whose far plate k falls from vdd,
+* takes the gate below vss, to about -0.2 V at ss_cold, -0.3 V at tt and -0.5 V at ff_hot.
+* The gate then touches only the capacitor, the share's gate oxide and the drain of xpass, p+
+* in a well at vdd, so no junction forward-biases and it keeps its level between refreshes
+xon_n on_n on vdd vss trim_dac_inv
+* slow chain, about 2 ns at ss_cold to d2 and 4 ns to d4: the gate has fallen near the
+* threshold of xpass before d2 cuts xpass off, and xpass is off before k falls
+xd1n d1 on vss vss sg13_lv_nmos w=0.15u l=1u
+xd1p d1 on vdd vdd sg13_lv_pmos w=0.15u l=1u
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=1u
+xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.15u l=1u
+xd3n d3 d2 vss vss sg13_lv_nmos w=0.15u l=1u
+xd3p d3 d2 vdd vdd sg13_lv_pmos w=0.15u l=1u
+xd4n d4 d3 vss vss sg13_lv_nmos w=0.15u l=1u
+xd4p d4 d3 vdd vdd sg13_lv_pmos w=0.15u l=1u
+* k rises with on and falls with d4, so the capacitor lifts the gate before xpass drives it; a
+* rises with d4 and falls with on
+xk_n k_n on d4 vdd vss trim_dac_nor2
+xk k k_n vdd vss trim_dac_inv
+xa_n a_n on d4 vdd vss trim_dac_nand2
+xa a a_n vdd vss trim_dac_inv
+xpass gate pass_gate a vdd sg13_lv_pmos w=0.6u l=0.13u
+* gate of xpass: low while a or d2 is high, else vrefh, which holds xpass off with at most
+* vrefh plus 0.5 V across its oxide
+xpg_a pass_mid a vrefh vrefh sg13_lv_pmos w=0.6u l=0.13u
+xpg_d pass_gate d2 pass_mid vrefh sg13_lv_pmos w=0.6u l=0.13u
+xpg_an pass_gate a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpg_dn pass_gate d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* about 24 fF against some 10 fF of share gate and wiring
+xkick gate k cap_cmim w=4u l=4u
+xw_gate gate vss cparasitic c=1f
+.ends trim_dac_negoff
+
 .subckt trim_dac_inv out in supply vss
 xn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp out in supply supply sg13_lv_pmos w=0.6u l=0.13u
@@ -117,9 +152,9 @@ xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends trim_dac_nor2
 
 .subckt trim_dac_boost gate in on off empty hold vdd vss
-* capacitor charged to vdd while off. On cs (gain share) the gate follows the level at about
-* 1 V above it; on vdd (offset share) it stands near twice vdd. Either way thin oxide here sees
-* at most vdd but for moments at the edges, up to 1.45 V at ff_hot (dac bench)
+* capacitor charged to vdd while off. Standing on cs, the gate follows the level at about 1 V
+* above it. Thin oxide here sees at most vdd but for moments at the edges, up to 1.45 V at
+* ff_hot (dac bench)
 * the bottom plate is emptied on phi1 and while count holds the levels, when the gate is surely
 * low, so that xlift and xempty are never on together between in and vss, and the plate does
 * not float through acquisition
