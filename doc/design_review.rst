@@ -409,5 +409,10 @@ Review of the repaired budgets
    * - W8
      - Offset codes 1 to 500 drooped up to 78.6 mV at ff_hot through thin-oxide share devices.
      - serious
-     - One thick-oxide share nmos, its gate lifted to twice vdd, and junction trims.
+     - One share nmos that leaks picoamps at code 0 (W9), and junction trims.
      - droop_offset_codes over eight offset codes
+   * - W9
+     - That share nmos was thick-oxide, outside the devices that the requirements allow.
+     - minor
+     - A long thin-oxide nmos whose gate a capacitor takes below vss while off.
+     - tests/test_device_kinds.py, droop_offset_codes

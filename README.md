@@ -77,21 +77,21 @@ with 226 as the nominal word.
 | ptat_bias | circuits/ptat_bias.sp | PTAT self-bias with start-up, 100 nA units on vbp and vbn, a low-current line vbl of about 4 nA a device, and the cascode gate line vbpc about 0.19 V under vbp |
 | input_rgc | circuits/input_rgc.sp | regulated common gate that holds det, clamped gate, over-trim recovery and det keeper, 18 transistors |
 | dark_sink | circuits/dark_sink.sp | cascoded NMOS sink whose current is the offset level over an rppd, with about -31 mV built into its amplifier |
-| trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion, cs held at vrefo between conversions, a gain share switch under a gate bootstrapped on cs, and a thick-oxide offset share switch whose gate a capacitor on vdd lifts to about twice vdd |
+| trim_dac | circuits/trim_dac.sp | serial DAC switches, isolation of both holds during conversion, cs held at vrefo between conversions, a gain share switch under a gate bootstrapped on cs, and a long thin-oxide offset share switch whose gate a capacitor takes below vss while it is off |
 | dac_caps | circuits/dac_caps.sp | Cs, Cofs and Cgain, 1.5 pF each |
 | ctia | circuits/ctia.sp | single-transistor integrator with S_in, S_int (its pmos half on s_intb), S_rst and S_az, a cascoded load of about 3 uA, about 218 fF of Cint and cadvance, and radvance of 130 um |
 | comparator | circuits/comparator.sp | comparator of vint against the gain level: seven-unit cascoded tail, 1:1 mirrors at L of 0.5 um that are cut off at rest, a tail boost limited on vbpc, 0.65 uA at rest at tt |
 | reset_path | circuits/reset_path.sp | pulse one-shot, blanking while count is low or full is high, switch drive ordered at both ends of a pulse (S_az, then S_int with S_rst, then S_in), count_late |
 | pixel_logic | rtl/pixel_logic.sv | ripple counter in acquisition, shift register in communication |
 
-The analog blocks hold 199 transistors (each device line once, dummies and junction trims
+The analog blocks hold 216 transistors (each instance of a device once, dummies and junction trims
 included, a device of several fingers counted once), and the whole-pixel decks add the four
 kit buffers on the logic's pins.
 
 ## Area
 
 Estimated from the devices by `make area` (benches/area.py): MOS gate area times 2 for wells,
-spacing and wiring (0.54 um more each way for thick oxide), cmim plates with 1.2 um each way times 1.1, rppd bodies times 1.2, and the
+spacing and wiring, cmim plates with 1.2 um each way times 1.1, rppd bodies times 1.2, and the
 logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 
 | Block | Estimated area (um2) |
@@ -99,14 +99,14 @@ logic's kit cells from synthesis times 1.3 for routing. No block is drawn yet.
 | ptat_bias | 3,115 |
 | input_rgc | 2,202 |
 | dark_sink | 425 |
-| trim_dac | 354 |
+| trim_dac | 377 |
 | dac_caps | 3,550 |
 | ctia | 723 |
 | comparator | 173 |
 | reset_path | 126 |
 | pixel_logic | 1,097 |
 | core (ctia, comparator, reset_path, dac_caps) | 4,573 of 7,000 |
-| pixel | 11,765 of 12,100 |
+| pixel | 11,788 of 12,100 |
 
 The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 

@@ -77,35 +77,92 @@ spread between the corners, which the junction trims, nmos like the sample switc
 narrow to 1.54 LSB. At 0.6u under 2.0 V the share settles at ss_cold: a 1.0u device moved the
 step by 0.1 LSB or less at each corner.
 
-Fix, as the circuit stands:
+That fix (26c1826, kept in d34edc3) held cs at vrefo whenever edac is low, made the gain share
+two short nmos in series under a gate bootstrapped on cs, and made the offset share one
+thick-oxide nmos of 0.6u/0.45u with a thick-oxide dummy of 0.3u, its gate lifted to 2.0 V at
+ss_cold and 2.4 V at ff_hot by the same bootstrap circuit standing on vdd. Junction trims of
+0.6u on cs, 2.7u on the offset hold and 5.3u on the gain hold centred both steps. On the droop
+and dac benches of d34edc3 the offset hold drooped by at most 1.14 mV over all 24 pairs at
+ff_hot (1.14 mV at code 0, 1.13 at 1, 0.69 at 100, 0.36 at 300, 0.26 at 400, 0.17 at 500, 0.03
+at 666 and 0.31 at 1023), and the nominal offset steps were 0.22 / 1.04 / 1.76 LSB.
+
+## Thick oxide outside the allowed devices
+
+The requirements allow sg13_lv devices, cap_cmim and rppd only, and the thick-oxide share and
+its dummy were neither. benches/device_kinds.py, run by tests/test_device_kinds.py, now fails
+on any other device in the analog blocks, and failed on those two.
+
+The leak that the thick oxide avoided is the subthreshold current of a thin-oxide nmos at a
+gate to source voltage of 0 V, with the hold at the source. Below 0 V it falls by about ten
+times every 0.1 V. Current out of the hold terminal at ff_hot, nmos with its source at 0 V and
+its drain at 0.5 V (0.9 V), kit models swept alone:
+
+| Gate | 1.5u/0.5u | 1u/0.3u | 0.6u/0.13u |
+|---|---|---|---|
+| 0 V | 7,170 pA (9,570) | 3,310 pA | 321 pA |
+| -0.20 V | 34.5 pA (44.6) | 18.3 pA | 3.4 pA |
+| -0.30 V | 2.4 pA (3.1) | 1.4 pA | 0.33 pA |
+| -0.35 V | 0.24 pA (0.67) | 0.14 pA | 0.02 pA |
+
+A thin-oxide pmos of 0.6u/0.13u, gate at 0.9 V and well at 0.9 V, leaks 1.9 pA there, but it
+needs a gate well below vss to pass vrefl when on, for the whole share. An nmos gate taken
+below vss only while off needs a node that no n+ diffusion touches. Attempts on a copy of the
+driver alone (share 1.5u/0.5u between 1.5 pF and a source, kit models, the three corners):
+
+| Driver | Off gate ss_cold / tt / ff_hot |
+|---|---|
+| xpass cut off by the same edge that drops the capacitor's plate | 0.02 / 0.02 / 0.32 V: xpass still conducted while the plate fell |
+| xpass cut off half-way along a chain of four inverters of 0.15u/0.5u, plate dropped at its end | -0.11 / -0.18 / -0.26 V: the gate was still at 0.8 V when xpass was cut off at ss_cold |
+| the same chain at 0.15u/1u, xpass 0.6u | -0.21 / -0.31 / -0.50 V, and -0.37 V after 200 us at ff_hot |
+
+In the pixel the third gives -0.24, -0.35 and -0.49 V (dac bench). The wider thin-oxide drain on
+cs raised both steps by about 0.3 LSB (offset 0.15 / 0.91 / 1.65, gain 0.49 / 1.19 / 2.13 LSB
+at ss_cold, tt and ff_hot), so the junction trims moved: 0.15u on cs, 2.1u on the offset hold,
+5.35u on the gain hold.
+
+## Fix, as the circuit stands
+
 - cs is held at vrefo whenever edac is low.
 - The gain share is two short nmos in series whose gate a bootstrap capacitor lifts to cs plus
   about 1 V. They pass every level at ss_cold and leak about 7 pA into a hold at 0.1 V at
   ff_hot. The capacitor's bottom plate is emptied on phi1, after the gate has fallen.
-- The offset share is one thick-oxide nmos of 0.6u/0.45u with a thick-oxide dummy of 0.3u. The
-  same bootstrap circuit, standing on vdd, lifts its gate to 2.0 V at ss_cold and 2.4 V at
-  ff_hot. The middle node and its zero-code latches are gone.
-- Both bootstrap capacitors' bottom plates are emptied on phi1 and held at vss while count is
-  high, so that they do not float through acquisition.
-- Junction trims of 0.6u on cs, 2.7u on the offset hold and 5.3u on the gain hold centre both
+- The offset share is one thin-oxide nmos of 1.5u/0.5u, long for its low threshold, so that a
+  gate at vdd passes vrefo at ss_cold. trim_dac_negoff drives its gate: on, a pmos joins it to
+  vdd; off, that pmos first pulls it down near its own threshold and is cut off, and then a
+  24 fF cmim whose far plate falls from vdd takes it below vss. The gate touches only that
+  capacitor, the share's gate and the pmos drain, in a well at vdd, so it holds its level until
+  the next offset refresh.
+- The offset dummy is a thin-oxide nmos of 0.3u/0.13u, its gate at vrefo while the share is
+  off.
+- Junction trims of 0.15u on cs, 2.1u on the offset hold and 5.35u on the gain hold centre both
   steps between ss_cold and ff_hot.
+- The frame benches' power-up run ends with one offset share while the holds are clamped, so
+  that every frame starts with the offset share's gate below vss, as in operation.
 
-With the fix (schematic, signoff sim of the droop and dac benches on d34edc3), the offset hold
-droops by at most 1.14 mV over all 24 pairs of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with
-gain codes 114, 226 and 511 at ff_hot: 1.14 mV at code 0, 1.13 at 1, 0.69 at 100, 0.36 at 300,
-0.26 at 400, 0.17 at 500, 0.03 at 666 and 0.31 at 1023, below the first cut at every code run.
-At code 0 (ammeters on 26c1826) the thin-oxide isolation nmos, gate at vrefh, tunnels 4 of the 8 pA
-into the hold, and the thick-oxide share nmos leaks 2.2 pA. The gain hold droops by at most
-1.75 mV (code 114), as before. Nominal steps are 0.22 / 1.04 / 1.76 LSB on the offset hold and
-0.22 / 0.90 / 1.81 LSB on the gain hold at ss_cold, tt and ff_hot.
+With the fix (schematic, signoff sim of the droop, dac, sink and slice benches and of the frame
+at tt on 0a0c389), the offset hold droops by at most 0.90 mV over all 24 pairs at ff_hot:
+0.90 mV at code 0, 0.90 at 1, 0.64 at 100, 0.32 at 300, 0.19 at 400, 0.06 at 500, 0.15 at 666
+and 0.75 at 1023, worst over the gain codes. The gain hold droops by at most 1.75 mV (code
+114), as before. Ammeters on a copy of the droop deck (code 0 and 1023, gain code 511, 10 to 190
+us) read, at code 0, 5.2 pA into the hold from the isolation nmos under vrefh and 0.35 pA from
+the share; at code 1023, 3.3 pA out through the share, 1.4 pA through the junction trim and
+1.2 pA through the isolation pmos. The share's gate rises from -0.41 V 5 us after the refresh
+to -0.35 V at 199 us (code 0, ff_hot). Nominal steps are 0.24 / 1.00 / 1.75 LSB on the offset
+hold and 0.23 / 0.89 / 1.80 LSB on the gain hold at ss_cold, tt and ff_hot, and 0.35 to 1.42
+LSB over the 30 samples at tt. The sink gives 7.00, 6.43 and 7.65 uA at code 1023. The frame at
+tt reads 701 counts with no read-out error, and the acquisition slices agree with the reference
+within 0.052%, 0.033% and 0.117% at tt, ss_cold and ff_hot, where the 100 nA slice at tt had
+stopped at 4.29 us on the thick-oxide share.
 
 Still open:
 - During the first nanoseconds of a gain share the bootstrapped gate stands up to 1.89 V above
-  the hold side of the thin-oxide pair at ff_hot, until cs and the hold meet. Inside both
-  bootstrap circuits thin oxide sees up to 1.45 V for moments at the edges (dac bench at
+  the hold side of the thin-oxide pair at ff_hot, until cs and the hold meet. Inside the
+  bootstrap circuit thin oxide sees up to 1.45 V for moments at the edges (dac bench at
   ff_hot).
-- The steps leave 0.22 LSB of margin at ss_cold on both holds and 0.19 LSB at ff_hot on the
-  gain hold.
-- The offset hold side carries 0.43 um2 of thin-oxide gate, the junction trim's 0.35 um2 (gate
-  at vss) and the isolation pair's, against the plan's 0.1 um2. At code 1023 the trim tunnels
-  about 1.9 pA out of the hold.
+- The offset share's gate oxide sees up to 1.38 V at ff_hot while cs carries a gain level
+  (gate at -0.49 V, cs at 0.9 V), and the gate of the pmos that drives it stands 1.39 V above
+  its drain between refreshes (1.46 V at the edge; dac bench at ff_hot).
+- The steps leave 0.23 LSB of margin at ss_cold on the gain hold and 0.20 LSB at ff_hot.
+- The offset hold side carries 0.39 um2 of thin-oxide gate besides the share, the junction
+  trim's 0.27 um2 (gate at vss), the dummy's and the isolation pair's, against the plan's
+  0.1 um2; the share's own 0.75 um2 sits at -0.35 to -0.49 V at ff_hot.

@@ -215,3 +215,9 @@ Sparse moves the stops rather than removing them, so the solver was not changed.
 linearity runs of two more corners going through, the pixel configuration would also take about
 13,000 more CPU s on the host of the run of 9a1ea3e, past the CI time
 (doc/failures/frame_run_time.md).
+
+With the thin-oxide offset share of 0a0c389 (signoff sim, schematic) the slice runs through at
+tt (0.052%, and 0.033% and 0.117% at ss_cold and ff_hot), and every linearity frame at ff_hot
+runs to its read-out, but the 100 nA linearity run at tt stops at 192.64 us instead of 80.24 us.
+The stops still follow the circuit's rounding; the linearity figure that ff_hot now gives is in
+doc/failures/linearity_ff_hot.md.
