@@ -114,11 +114,11 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 1bb3bfe with an
-empty HOME, which ended with exit 0 after 42 minutes on 8 cores, its pixel configuration open.
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 79a981c with an
+empty HOME, which ended with exit 0 after 88 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
-tables leave out (readings, linearity at ss_cold, costs a pulse) are from its bench logs. The
-commit after 1bb3bfe changes only records and documents.
+tables leave out (readings, linearity at ss_cold and ff_hot, costs a pulse) are from its bench
+logs. The commit after 79a981c changes only records and documents.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
@@ -131,10 +131,10 @@ DAC and droop benches drive the references through 1 kOhm with 10 pF.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, reading at 1.00 uA | 675 to 825 counts | 700 | - | - | met |
-| function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (808 counts) | met |
-| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.70% | no figure: a frame stopped | open at tt and ff_hot |
-| input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0.27% (372 against 371 counts) | 0% (320) | 0% (438) | met |
+| function_typical, reading at 1.00 uA | 675 to 825 counts | 701 | - | - | met |
+| function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (811 counts) | met |
+| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.89% | 15.56% | open at tt and ff_hot |
+| input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (372 counts) | 0% (320) | 0% (441) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
 | core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
 | core_delay (own row) | at most 3 ns | 3.07 ns | 5.57 ns | 1.14 ns | open at tt and ss_cold |
@@ -143,40 +143,41 @@ DAC and droop benches drive the references through 1 kOhm with 10 pF.
 | timing rows: six switch gaps (own rows) | at least 0.1 ns | | | 0.13 ns (least, end of pulse) | met |
 | count_late delay (own rows) | 15 to 60 ns | | | 26.4 to 39.7 ns over the corners | met |
 | switch states with full high and count low, extra pulses (own rows) | 0 | 0 | 0 | 0 | met |
-| slice_period_error (own row) | at most 0.2% | no figure: the slice stopped | 0.033% | 0.119% | open at tt |
+| slice_period_error (own row) | at most 0.2% | 0.052% | 0.033% | 0.117% | met |
 | sink_code0 | at most 0.1 uA | 0.0010 uA | 0.00002 uA | 0.025 uA | met |
 | sink_code1023 | 5.5 to 8 uA | 7.00 uA | 6.43 uA (least) | 7.65 uA | met |
 | sink rows over 30 samples (signoff/sink_mismatch.toml) | as above | | 6.15 to 7.30 uA at code 1023 over both corners | | met |
-| dac_step, 30 samples at tt | 0 to 2 LSB | 0.55 to 1.69 LSB | - | - | met |
-| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.22 LSB | 1.81 LSB | met |
-| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.05, 0.39 mV | met |
-| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 1.14 mV (offset 0), 1.75 mV (gain 114) | met |
+| dac_step, 30 samples at tt | 0 to 2 LSB | 0.35 to 1.42 LSB | - | - | met |
+| dac_step_corners (own row), worse hold | 0 to 2 LSB | - | 0.23 LSB | 1.80 LSB | met |
+| droop_offset, droop_gain, at codes 770 and 226 | at most 2 mV | - | - | 0.30, 0.39 mV | met |
+| droop_offset_codes, droop_gain_codes (own rows), worst of offset codes 0, 1, 100, 300, 400, 500, 666 and 1023 with gain codes 114, 226 and 511 | at most 2 mV | - | - | 0.90 mV (offset 0), 1.75 mV (gain 114) | met |
 | input_stability, sink_stability, ctia_stability | at least 45 deg | | | | met: 63.1 to 74.4, 68.1 to 73.9 and 89.3 to 98.4 deg over the corners |
 | bias_startup | at most 20 us | | 15.0 us (worst) | 9.6 us (least) | met |
-| power | at most 10 uW | 9.49 uW | - | - | met |
+| power | at most 10 uW | 9.50 uW | - | - | met |
 | switching_energy (own row) | at most 100 fJ | 96.9 fJ | - | - | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | - | met |
 | model_agreement, fpn, flow rows | | - | - | - | not built |
 
-The offset hold droops by 1.14 mV at code 0, 1.13 mV at 1, 0.69 mV at 100, 0.36 mV at 300,
-0.26 mV at 400, 0.17 mV at 500, 0.03 mV at 666 and 0.31 mV at 1023 at ff_hot, worst over the
-gain codes (droop bench of the same run; doc/failures/droop_codes.md). In that run the 100 nA
-linearity run at tt stopped at 80.24 us, in the frame after the offset refresh, the confirming
-dark frame at ff_hot at 43.25 us and the 100 nA slice at tt at 4.29 us, as in the runs of d34edc3
-and 9a1ea3e; the run of e16e987 had 0.91% linearity at tt and a slice error of at most 0.089%. At
-ss_cold the linearity is 0.54% after the offset refresh and 0.70% after the gain refresh (dark 35
-and 35, 100 nA 91 and 92, 1.00 uA 598 and 601 counts at offset code 810). With Sparse in place
-of KLU, outside CI, the linearity bench read 0.62% at tt and the slice 0.053% there, but the
-1.00 uA linearity run at ff_hot stopped at 132.55 us, so the solver moves the stops rather than
-removing them (doc/failures/frame_timestep.md).
+The offset hold droops by 0.90 mV at code 0, 0.90 mV at 1, 0.64 mV at 100, 0.32 mV at 300,
+0.19 mV at 400, 0.06 mV at 500, 0.15 mV at 666 and 0.75 mV at 1023 at ff_hot, worst over the
+gain codes (droop bench of the same run; doc/failures/droop_codes.md). The offset share is a
+thin-oxide nmos whose gate is off below vss, and benches/device_kinds.py (tests/test_device_kinds.py)
+finds no device in the analog blocks other than sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. In
+that run every linearity frame at ff_hot ran to its read-out: dark 18, 100 nA 81 and 82, 1.00 uA
+746 counts at offset code 658, 15.56% after the offset refresh and 13.75% after the gain refresh;
+the same dark and 100 nA decks with the former thick-oxide share read 17 and 79 counts, and the
+error is not traced (doc/failures/linearity_ff_hot.md). The 100 nA linearity run at tt stopped
+at 192.64 us with timestep too small (doc/failures/frame_timestep.md). At ss_cold the linearity
+is 0.54% after the offset refresh and 0.89% after the gain refresh (dark 36 and 36, 100 nA 92
+and 92, 1.00 uA 599 and 601 counts at offset code 810); against the run of 1bb3bfe the dark
+reading rose by one count, which is 1.8% of the 56 net counts at 100 nA.
 
-The frames cost 394,000, 413,000 and 375,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (1,162, 1,047 and 1,279 CPU s for the frame, against 2,372, 2,218 and 2,615 s in the run
-of 9a1ea3e on a slower host), against the plan's 170,000; the step guard on the pulse latch and
-the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 2,399 s,
-bounded by the linearity bench at ss_cold, whose 1.00 uA run took 2,165 CPU s after a 176 s
+The frames cost 425,000, 446,000 and 403,000 device evaluations a pulse at tt, ss_cold and
+ff_hot (1,471, 1,344 and 1,669 CPU s for the frame), against the plan's 170,000; the step guard on the pulse latch and
+the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 5,251 s,
+bounded by the linearity bench at ff_hot, whose 1.00 uA run took 3,768 CPU s after a 270 s
 confirming frame, and the two mismatch configurations, run beside it in the idle scheduling
-class, ended within a minute of it (doc/failures/frame_run_time.md). The sink moves by
+class, ended before it (doc/failures/frame_run_time.md). The sink moves by
 1.1, 0.7 and 3.2 nA during communication against the plan's 25 nA. Over-trim recovery takes
 9.27, 12.85 and 7.14 us against the plan's 10 us (stability bench). The comparator's energy a
 decision spans 22 to 87 fJ over the mismatch samples and sets each sample's linearity error
