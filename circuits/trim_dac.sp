@@ -100,12 +100,13 @@ xw_gain_gate gain_gate vss cparasitic c=5f
 .subckt trim_dac_negoff gate on vdd vrefh vss
 * on: xpass joins the gate to a, at vdd. off: a falls and xpass pulls the gate down towards the
 * threshold of xpass; xpass is then cut off, and the capacitor, whose far plate k falls from vdd,
-* takes the gate below vss, to about -0.2 V at ss_cold, -0.3 V at tt and -0.5 V at ff_hot.
+* takes the gate below vss, to -0.24 V at ss_cold, -0.35 V at tt and -0.49 V at ff_hot (dac bench).
 * The gate then touches only the capacitor, the share's gate oxide and the drain of xpass, p+
 * in a well at vdd, so no junction forward-biases and it keeps its level between refreshes
 xon_n on_n on vdd vss trim_dac_inv
-* slow chain, about 2 ns at ss_cold to d2 and 4 ns to d4: the gate has fallen near the
-* threshold of xpass before d2 cuts xpass off, and xpass is off before k falls
+* slow chain of 1 um long inverters: the gate has fallen near the threshold of xpass before d2
+* cuts xpass off, and xpass is off before k falls; with 0.5 um the gate was still at 0.8 V when
+* xpass was cut off at ss_cold
 xd1n d1 on vss vss sg13_lv_nmos w=0.15u l=1u
 xd1p d1 on vdd vdd sg13_lv_pmos w=0.15u l=1u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=1u
