@@ -416,3 +416,9 @@ Review of the repaired budgets
      - minor
      - A long thin-oxide nmos whose gate a capacitor takes below vss while off.
      - tests/test_device_kinds.py, droop_offset_codes
+   * - W10
+     - Linearity at ff_hot, 15.56%, was given as the row's figure, with the dark reading at 18
+       counts, 14 under the trim's 32, at the g5 clamp.
+     - minor
+     - Documents give it as measured over-trimmed; the row stays open.
+     - linearity row in signoff/pending

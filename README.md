@@ -133,7 +133,7 @@ DAC and droop benches drive the references through 1 kOhm with 10 pF.
 |---|---|---|---|---|---|
 | function_typical, reading at 1.00 uA | 675 to 825 counts | 701 | - | - | met |
 | function, read-out errors | 0 | 0 | 0 (603 counts) | 0 (811 counts) | met |
-| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.89% | 15.56% | open at tt and ff_hot |
+| linearity, worse refresh phase | at most 3% | no figure: a frame stopped | 0.89% | no figure with the dark trimmed (15.56% with the dark reading at 18 counts) | open at tt and ff_hot |
 | input_capacitance, 15 pF against 1 pF at 500 nA | at most 1% | 0% (372 counts) | 0% (320) | 0% (441) | met |
 | core_linearity (own row) | at most 1.0% | 0.18% | | | met: 0.086 to 0.177% over the corners, worst at tt |
 | core_linearity_samples, ten samples at tt and ss_cold (signoff/core_mismatch.toml) | at most 1.0% | 0.02 to 0.86% | 0.04 to 1.21% | - | open: ss_cold sample 4 |
@@ -163,11 +163,14 @@ The offset hold droops by 0.90 mV at code 0, 0.90 mV at 1, 0.64 mV at 100, 0.32 
 gain codes (droop bench of the same run; doc/failures/droop_codes.md). The offset share is a
 thin-oxide nmos whose gate is off below vss, and benches/device_kinds.py (tests/test_device_kinds.py)
 finds no device in the analog blocks other than sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. In
-that run every linearity frame at ff_hot ran to its read-out: dark 18, 100 nA 81 and 82, 1.00 uA
-746 counts at offset code 658, 15.56% after the offset refresh and 13.75% after the gain refresh;
-the same dark and 100 nA decks with the former thick-oxide share read 17 and 79 counts, and the
-error is not traced (doc/failures/linearity_ff_hot.md). The 100 nA linearity run at tt stopped
-at 192.64 us with timestep too small (doc/failures/frame_timestep.md). At ss_cold the linearity
+that run every linearity frame at ff_hot ran to its read-out (the same dark and 100 nA decks with
+the former thick-oxide share read 17 and 79 counts): dark 18, 100 nA 81 and 82, 1.00 uA 746
+counts at offset code 658, 15.56% after the offset refresh and 13.75% after the gain refresh.
+That dark reading lies 14 counts under the trim's 32, where the net input nears the 25 nA at
+which the g5 clamp holds m5, so the dark reading no longer follows the dark current and the
+figure is not the row's with the dark trimmed (doc/failures/linearity_ff_hot.md). The 100 nA
+linearity run at tt stopped at 192.64 us with timestep too small (doc/failures/frame_timestep.md).
+At ss_cold the linearity
 is 0.54% after the offset refresh and 0.89% after the gain refresh (dark 36 and 36, 100 nA 92
 and 92, 1.00 uA 599 and 601 counts at offset code 810); against the run of 1bb3bfe the dark
 reading rose by one count, which is 1.8% of the 56 net counts at 100 nA.
