@@ -9,7 +9,8 @@ bench's confirmation range of 8 to 64, and the bench stopped without a figure
 
 The sweep holds the hold node at a fixed level and sees no switching, so it misses the
 sink's settled level after a refresh and the charge that the input block loses at each
-pulse. One code moves the dark reading by about 4.7 counts, so a few codes of error in the
+pulse. One code moves the dark reading by about 4.7 counts (about 5.8 at ff_hot, where the
+step below overshoots; doc/failures/linearity_ff_hot.md), so a few codes of error in the
 sweep are enough to leave the range. A range check can only report such an error.
 
 ## Fix

@@ -18,7 +18,7 @@ and 79, 78 counts, so the figure does not come from the share.
 
 ## Cause: the dark reading is 14 counts under the trim's 32
 
-The row holds with the dark current trimmed, and the trim brings the dark reading to 32 counts.
+The row is set with the dark current trimmed, and the trim brings the dark reading to 32 counts.
 The bench's confirming dark frame read 41 counts over 48 us at code 647, about 82 over 96 us.
 Its secant step (corrected_code in benches/frames.py) assumes 4.7 counts a code, where ff_hot
 gives about 5.8 (82 counts at code 647 down to 18 at 658, over 11 codes). So the corrected code
@@ -26,12 +26,12 @@ went 11 codes up in place of about 9, and the dark reading landed at 18, 14 unde
 
 At 132 fC a count, 18 counts over 96 us is about 25 nA of net input, the level at which
 input_rgc's g5 clamp holds m5 (the clamp sits where m5 would carry about 25 nA). There the clamp
-keeps m5 conducting while det sags, so the dark reading no longer follows the dark current (the
+keeps m5 conducting while det sags, so the dark reading no longer follows the dark current. The
 frame decks save qout, the pulse and the sink's source, not det, so this is read from the
-clamp's level and the readings, not from a det waveform). The
-100 nA run then adds 87 nA of net input over the dark run where it should add 100 nA, while the
-1.00 uA run adds 1,001 nA. The missing 13 nA is 15% of the 87 nA, about the whole of the 15.56%.
-The figure measures the clamp at an over-trimmed dark reading, not the row with the dark trimmed.
+clamp's level and the readings, not from a det waveform. The 100 nA run adds 87 nA of net input
+over the dark run where it should add 100 nA, while the 1.00 uA run adds 1,001 nA. The missing
+13 nA is 15% of the 87 nA, about the whole of the 15.56%. The figure measures the clamp at an
+over-trimmed dark reading, not the row with the dark trimmed.
 
 ## Fix
 
