@@ -114,11 +114,11 @@ The core holds 130 um of rppd (radvance), against the 1 mm allowed.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 the kit's estimated wire loads, no layout. No figure comes from the model or from an extracted
-layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 79a981c with an
-empty HOME, which ended with exit 0 after 88 minutes on 8 cores, its pixel configuration open.
+layout yet. The rows are from the clean-clone run of `bash .ci/run` on commit 1613e02 with an
+empty HOME, which ended with exit 0 after 80 minutes on 8 cores, its pixel configuration open.
 `runs/test.txt` holds its output verbatim with the values tables, and the figures that the
 tables leave out (readings, linearity at ss_cold and ff_hot, costs a pulse) are from its bench
-logs. The commit after 79a981c changes only records and documents.
+logs. The commit after 1613e02 changes only records and documents.
 
 The frame decks (function, linearity, input_capacitance, power and switching_energy rows)
 drive each reference through 1 kOhm with 100 pF. The linearity bench reads both refresh phases
@@ -176,9 +176,9 @@ and 92, 1.00 uA 599 and 601 counts at offset code 810); against the run of 1bb3b
 reading rose by one count, which is 1.8% of the 56 net counts at 100 nA.
 
 The frames cost 425,000, 446,000 and 403,000 device evaluations a pulse at tt, ss_cold and
-ff_hot (1,471, 1,344 and 1,669 CPU s for the frame), against the plan's 170,000; the step guard on the pulse latch and
-the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 5,251 s,
-bounded by the linearity bench at ff_hot, whose 1.00 uA run took 3,768 CPU s after a 270 s
+ff_hot (1,602, 1,469 and 1,772 CPU s for the frame), against the plan's 170,000; the step guard on the pulse latch and
+the frame solver are in doc/failures/frame_timestep.md. The pixel configuration took 4,810 s,
+bounded by the linearity bench at ff_hot, whose 1.00 uA run took 3,223 CPU s after a 253 s
 confirming frame, and the two mismatch configurations, run beside it in the idle scheduling
 class, ended before it (doc/failures/frame_run_time.md). The sink moves by
 1.1, 0.7 and 3.2 nA during communication against the plan's 25 nA. Over-trim recovery takes
